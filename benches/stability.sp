@@ -1,8 +1,9 @@
-Lerix stability: preamplifier loops by Tian's double injection in write, re-read and reset
-* The core is wired as in lerix_core, but with a probe pair between the OTA outputs and all that
-* they drive (feedback, CMFB sense, pipeline, latch). Antisymmetric injection gives the
-* differential loop, symmetric injection the common-mode loop. Controls are DC levels.
+Lerix stability: preamplifier loops by Tian's double injection in every switch state
+* The probe pair sits between the core's OTA outputs (OTAP, OTAN) and its feedback and CMFB-sense
+* side (OUTP, OUTN), which also drives the pipeline and the latch. Antisymmetric injection gives
+* the differential loop, symmetric injection the common-mode loop. Controls are DC levels.
 
+.include $ROOT/cells/lerix_core.spice
 .include $ROOT/cells/lerix_pipeline.spice
 .include $ROOT/benches/lib/stimulus.sp
 
@@ -29,16 +30,11 @@ Xsn inn farn lerix_strip
 
 * Channel with the core opened at the OTA outputs
 Xbias pd vbp vbn vcasp vcasn ipr vlr vdda 0 vddd 0 lerix_bias
-Xota inp inn oap oan outp outn vcm vbp vbn vcasp vcasn vdda 0 lerix_ota
+Xcore inp inn oap oan outp outn vcm pd is cs rs soft vbp vbn vcasp vcasn ipr vdda 0 vddd 0 lerix_core
 Vzp outp oap dc 0 ac 0
 Vzn outn oan dc 0 ac 0
 Izp 0 oap dc 0 ac 0
 Izn 0 oan dc 0 ac 0
-Xfb inp inn outp outn vcm is cs rs soft ipr vdda 0 vddd 0 lerix_feedback
-Cwip inp 0 60f
-Cwin inn 0 60f
-Cwop outp 0 40f
-Cwon outn 0 40f
 Xpipe outp outn inp inn busp busn is sr wlz wlz wlz wlz wlz wl5 wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz vddd 0 0 lerix_pipeline
 Xlatch outp outn ls lr vlr aoutp aoutn vbp vdda 0 vddd 0 lerix_latch
 Cwvbp vbp vdda 100f
@@ -53,11 +49,15 @@ let hi = v(vddd)
 set hi = "$&hi"
 set pm_dm = 1000
 set pm_cm = 1000
-* states: 1 write, 2 re-read, 3 reset
-foreach state 1 2 3
+set dead = 0
+
+* States: 1 write, 2 re-read with LS on, 3 re-read after LS opens, 4 hard reset (BX 1),
+* 5 soft reset, 6 wake-up hold, 7 idle (IS on, no word line)
+foreach state 1 2 3 4 5 6 7
   alter vis dc = 0
   alter vsr dc = 0
   alter vrs dc = 0
+  alter vsoft dc = 0
   alter vls dc = 0
   alter vlr dc = 0
   alter vwl5 dc = 0
@@ -72,10 +72,25 @@ foreach state 1 2 3
   end
   if $state = 3
     alter vsr dc = $hi
+    alter vwl5 dc = $hi
+  end
+  if $state = 4
+    alter vsr dc = $hi
     alter vrs dc = $hi
     alter vls dc = $hi
     alter vlr dc = $hi
   end
+  if $state = 5
+    alter vsoft dc = $hi
+  end
+  if $state = 6
+    alter vrs dc = $hi
+    alter vlr dc = $hi
+  end
+  if $state = 7
+    alter vis dc = $hi
+  end
+
   * modes: 1 differential, 2 common mode
   foreach mode 1 2
     if $mode = 1
@@ -106,30 +121,51 @@ foreach state 1 2 3
     let tmag = mag(t)
     let tph = 180/pi*cph(t)
 
-    * A dead loop has no unity crossing, so the meas fails and nothing is printed
+    * A failed meas keeps the last state's value, so each result starts from a sentinel. A loop
+    * with no unity crossing marks the run dead, and nothing is printed for it. The worse of the
+    * first and the last crossing counts, in case the gain peaks back above one.
+    let f_first = -1
+    let f_last = -1
+    let ph_first = 0
+    let ph_last = 0
+    let t_low = 0
     meas ac t_low find tmag at=1e3
-    meas ac f_unity when tmag=1 fall=1
-    meas ac ph_unity find tph at=f_unity
-    let pm = 180 + ph_unity
-    let fu_mhz = f_unity/1e6
-    if $mode = 1
-      echo "dm_loop_gain_1k_$state = $&t_low"
-      echo "dm_f_unity_mhz_$state = $&fu_mhz"
-      echo "dm_pm_deg_$state = $&pm"
-      if pm < $pm_dm
-        set pm_dm = "$&pm"
+    meas ac f_first when tmag=1 fall=1
+    meas ac f_last when tmag=1 fall=LAST
+    if f_first > 0
+      meas ac ph_first find tph at=f_first
+      meas ac ph_last find tph at=f_last
+      let pm = 180 + ph_first
+      if 180 + ph_last < pm
+        let pm = 180 + ph_last
+      end
+      let fu_mhz = f_first/1e6
+      if $mode = 1
+        echo "dm_loop_gain_1k_$state = $&t_low"
+        echo "dm_f_unity_mhz_$state = $&fu_mhz"
+        echo "dm_pm_deg_$state = $&pm"
+        if pm < $pm_dm
+          set pm_dm = "$&pm"
+        end
+      else
+        echo "cm_loop_gain_1k_$state = $&t_low"
+        echo "cm_f_unity_mhz_$state = $&fu_mhz"
+        echo "cm_pm_deg_$state = $&pm"
+        if pm < $pm_cm
+          set pm_cm = "$&pm"
+        end
       end
     else
-      echo "cm_loop_gain_1k_$state = $&t_low"
-      echo "cm_f_unity_mhz_$state = $&fu_mhz"
-      echo "cm_pm_deg_$state = $&pm"
-      if pm < $pm_cm
-        set pm_cm = "$&pm"
-      end
+      echo "no unity crossing in state $state, mode $mode"
+      set dead = 1
     end
+    destroy $pv
+    destroy $curplot
   end
 end
-echo "phase_margin_deg = $pm_dm"
-echo "cm_phase_margin_deg = $pm_cm"
+if $dead = 0
+  echo "phase_margin_deg = $pm_dm"
+  echo "cm_phase_margin_deg = $pm_cm"
+end
 .endc
 .end

@@ -1,6 +1,6 @@
 * Lerix preamplifier feedback: C1, switched C2, pseudo-resistors, hard and soft reset
 
-.subckt lerix_feedback INP INN OUTP OUTN VCM IS CS RS SOFT IPR VDDA VSSA VDDD VSSD
+.subckt lerix_feedback INP INN OUTP OUTN VCM PD IS CS RS SOFT IPR VDDA VSSA VDDD VSSD
 
 * C1, 3 units a side
 * Top plate on the input, where the bottom plate's parasitic would add to the strip capacitance

@@ -9,7 +9,7 @@ CD ?= 10p
 include mk/ctrl.mk
 include mk/reset_noise.mk
 
-.PHONY: all build typ corners mc wake enc check test signoff pending layout pex model logic flow clean
+.PHONY: all build typ corners mc wake enc crossings check test signoff pending layout pex model logic flow clean
 
 all: build
 
@@ -30,6 +30,16 @@ wake: build
 # The strip capacitance reaches benches/enc.py through LERIX_CD
 enc: build
 	LERIX_CD=$(CD) $(SIGNOFF) sim $(CONFIG) enc -j $(JOBS)
+
+# Block benches at the crossings, outside CI; the table is written to doc/notes/crossings.md
+CROSSINGS ?= stability rise reread droop startup
+crossings: build
+	mkdir -p build
+	rm -f build/crossings.log
+	for bench in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/lerix_crossings.toml $$bench -j $(JOBS) >> build/crossings.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) -m lerix.crossings build/crossings.log signoff/lerix.limits.toml signoff/lerix.toml > doc/notes/crossings.md
 
 test:
 	$(PYTHON) -m pytest -q tests

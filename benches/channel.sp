@@ -4,7 +4,9 @@ Lerix channel: a pattern of levels of both signs written and re-read by the whol
 * (BX 71), +4 after +4 (BX 77), +4 after an empty sample in a cell that last held -4 fC (BX 120)
 * and -4 after +4 (BX 124). Triggers come in back-to-back pairs 12 BX apart (edges 40 and 52,
 * 90 and 102, 136 and 148) with LAT set for each. channel_post.py takes each held step and
-* prints the worst error in fC.
+* prints the worst error in fC. The peak-to-peak output common mode is taken over the last BX of
+* each soft reset before IS closes again, after the wake-up and after each re-read, where it sits
+* within 30 mV of VCM.
 
 .include $ROOT/benches/lib/channel.sp
 .param bx=96.15n t0=48.075n
@@ -56,7 +58,7 @@ Xhit15 farp lerix_hit q=4f t0={t0+123*bx+3n}
 Xhit16 farp lerix_hit q=-8f t0={t0+124*bx+3n}
 Xhit17 farp lerix_hit q=4f t0={t0+125*bx+3n}
 
-.save v(aoutp) v(aoutn) v(lr) v(ls) v(miss)
+.save v(aoutp) v(aoutn) v(lr) v(ls) v(miss) v(xch.outp) v(xch.outn) v(is) v(vcm) v(vddd)
 .control
 set num_threads=1
 tran 0.5n 15.1u
@@ -75,5 +77,24 @@ echo "read_5_q = 4"
 echo "read_5_iso = 0"
 echo "read_6_q = -4"
 echo "read_6_iso = 0"
+
+* Output common mode before writing resumes
+let cm = (v(xch.outp) + v(xch.outn))/2
+let half = v(vddd)[0]/2
+foreach k 1 2 3 4 5 6
+  let t_is = -1
+  meas tran t_is when v(is)=$&half rise=$k
+  if t_is > 1e-06
+    let cm_from = t_is - 96.15e-9 + 2e-9
+    let cm_to = t_is - 1e-9
+    meas tran cm_pp pp cm from=$&cm_from to=$&cm_to
+    meas tran cm_avg avg cm from=$&cm_from to=$&cm_to
+    let cm_off = abs(cm_avg - v(vcm)[0])
+    if cm_off < 0.03
+      let cm_pp_mv = cm_pp*1e3
+      echo "cm_pp_mv = $&cm_pp_mv"
+    end
+  end
+end
 .endc
 .end

@@ -2,7 +2,9 @@ Lerix typ: whole channel at tt, 4 fC written and re-read, active power
 * The controller is reset and PD raised at 6 ns (d_cosim acts on edges only); PD is released at
 * 300 ns; after the wake-up a 4 fC hit arrives in BX 31 and a trigger at the
 * edge of BX 36 with LAT 4 re-reads that sample. The re-read step is the held AOUTP - AOUTN
-* against the latch baseline taken before LR opens in BX 38.
+* against the latch baseline taken before LR opens in BX 38. The peak-to-peak output common mode
+* is taken over the last BX of each soft reset, before IS closes again: after the wake-up and
+* after the re-read.
 
 .include $ROOT/benches/lib/channel.sp
 .param bx=96.15n t0=48.075n
@@ -27,10 +29,10 @@ Rl0 lat0 0 100
 * Hit
 Xhit farp lerix_hit q=4f t0={t0+31*bx+3n}
 
-.save v(aoutp) v(aoutn) v(valid) v(vdda) v(vddd) i(vdda) i(vddd)
+.save v(aoutp) v(aoutn) v(valid) v(vdda) v(vddd) i(vdda) i(vddd) v(xch.outp) v(xch.outn) v(is)
 .control
 set num_threads=1
-tran 0.5n 4.4u
+tran 0.5n 4.65u
 
 * Re-read step
 let bx = 96.15e-9
@@ -46,11 +48,33 @@ meas tran ia avg i(vdda) from=2.356e-06 to=2.933e-06
 meas tran id avg i(vddd) from=2.356e-06 to=2.933e-06
 let power_mw = -(ia*v(vdda)[0] + id*v(vddd)[0])*1e3
 
+* Output common mode before writing resumes
+let cm = (v(xch.outp) + v(xch.outn))/2
+let half = v(vddd)[0]/2
+let t_wake = -1
+let t_read = -1
+meas tran t_wake when v(is)=$&half rise=1
+meas tran t_read when v(is)=$&half rise=2
+let wake_from = t_wake - bx + 2e-9
+let wake_to = t_wake - 1e-9
+let read_from = t_read - bx + 2e-9
+let read_to = t_read - 1e-9
+
 if t_valid < 4.1e-06
   echo "reread_mv = $&reread_mv"
 end
 if reread_mv > 10
   echo "power_mw = $&power_mw"
+  if t_wake > 1e-06
+    if t_read > 4.4e-06
+      meas tran cm_wake pp cm from=$&wake_from to=$&wake_to
+      meas tran cm_read pp cm from=$&read_from to=$&read_to
+      let cm_pp_mv = cm_wake*1e3
+      echo "cm_pp_mv = $&cm_pp_mv"
+      let cm_pp_mv = cm_read*1e3
+      echo "cm_pp_mv = $&cm_pp_mv"
+    end
+  end
 end
 .endc
 .end

@@ -55,13 +55,21 @@ XMplp pp VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=2.32 pd=
 
 * CMFB pairs
 * Each output is compared with VCM by its own pair. The pairs sense through SENP and SENN, tied to
-* the outputs in the core, so that a bench can break the common-mode loop at the outputs.
-XMct1 ct1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMct2 ct2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMca1 cmx SENP ct1 VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMca2 cmfb VCM ct1 VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMcb1 cmx SENN ct2 VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMcb2 cmfb VCM ct2 VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* the outputs in the channel, so that a bench can break the common-mode loop at the outputs.
+* Each pair has a split tail with a resistor between the sources. That cuts the common-mode gm
+* about three times, so with only C1 and wire on the outputs (about 0.4 pF) the common-mode loop
+* still crosses near 30 MHz, below the folding-node and CMFB-diode poles. A cell on the outputs
+* then only lowers the crossing, and no state relies on its load for margin.
+XMct1a ct1a VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMct1b ct1b VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMct2a ct2a VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMct2b ct2b VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMca1 cmx SENP ct1a VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMca2 cmfb VCM ct1b VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMcb1 cmx SENN ct2a VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMcb2 cmfb VCM ct2b VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XRdg1 ct1a ct1b VSSA sky130_fd_pr__res_high_po w=0.35 l=40  ; about 37 kOhm, gm.R/2 near 2.3
+XRdg2 ct2a ct2b VSSA sky130_fd_pr__res_high_po w=0.35 l=40
 
 * CMFB diode
 * Cascoded by VCASN so that it matches the sinks' drain bias, and degenerated like them

@@ -25,5 +25,6 @@ the peak-to-peak output common mode over the last BX of each soft reset is 0.05 
 
 **Trade-off.** The heavy states (hard reset and wake-up hold, where the strip hangs on the outputs
 through RS) cross at only 2 to 3 MHz. There the slow share of the sinks behind the RC lag costs
-phase, and their margin falls as the degeneration grows: 58 deg with 37 kOhm, 61 deg with 18 kOhm.
+phase, and their margin falls as the degeneration grows: at tt the wake-up hold has 55.5 deg with
+37 kOhm and 58.1 deg with 18 kOhm, while the state after LS opens has 59.4 and 42.2 deg.
 The value was chosen between the two ends.

@@ -39,7 +39,7 @@ crossings: build
 	for bench in $(CROSSINGS); do \
 	  $(SIGNOFF) sim crossings/lerix_crossings.toml $$bench -j $(JOBS) >> build/crossings.log 2>&1 || exit 1; \
 	done
-	$(PYTHON) -m lerix.crossings build/crossings.log signoff/lerix.limits.toml signoff/lerix.toml > doc/notes/crossings.md
+	$(PYTHON) -m lerix.crossings build/signoff signoff/lerix.limits.toml signoff/lerix.toml > doc/notes/crossings.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -15,37 +15,35 @@ FIGURES = {
     "prbias": [("rc1_us", "pr_rc1")],
 }
 
-LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<corner>[A-Za-z0-9_]+): (?P<body>.*)$")
-PAIR = re.compile(r"^(?P<name>[A-Za-z0-9_]+)=(?P<value>\S+)$")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class CrossingError(Exception):
     pass
 
 
-def parse(text):
-    """{(bench, corner): {figure: text}} from the lines that signoff sim prints for each run."""
-    runs = {}
+def parse(text, wanted):
+    """Values printed as 'name = number' in an ngspice log, for the wanted names."""
+    values = {}
     for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if not match or match["bench"] not in FIGURES:
+        match = PRINTED.match(line.strip())
+        if not match or match["name"] not in wanted:
             continue
-        key = (match["bench"], match["corner"])
-        body = re.sub(r" and \d+ more$", "", match["body"])
-        figures = {}
-        if "=" in body:
-            for part in body.split(", "):
-                pair = PAIR.match(part.strip())
-                if not pair:
-                    raise CrossingError(f"can't read {part!r} in: {line.strip()}")
-                value = pair["value"]
-                if not re.fullmatch(rf"{NUMBER}(\.\.{NUMBER})?", value):
-                    raise CrossingError(f"{pair['name']} has no number in: {line.strip()}")
-                figures[pair["name"]] = value
-        runs[key] = figures
+        if not NUMBER.fullmatch(match["value"]):
+            raise CrossingError(f"{match['name']} has no number in: {line.strip()}")
+        values.setdefault(match["name"], []).append(float(match["value"]))
+    return values
+
+
+def collect(folder):
+    """{(bench, corner): {figure: [values]}} from the run logs under a signoff sim folder."""
+    runs = {}
+    for bench, figures in FIGURES.items():
+        for log in sorted(Path(folder).glob(f"lerix_crossings.sim.{bench}/spec/{bench}/*/run.log")):
+            runs[(bench, log.parent.name)] = parse(log.read_text(), {name for name, _ in figures})
     if not runs:
-        raise CrossingError("the log holds no bench run")
+        raise CrossingError(f"{folder} holds no crossing run")
     return runs
 
 
@@ -58,12 +56,11 @@ def limits(path):
     return rows
 
 
-def judge(value, low, high):
-    """'met' or 'missed' for a printed value, which may be a range a..b."""
-    numbers = [float(part) for part in value.split("..")]
-    if low is not None and min(numbers) < low:
+def judge(values, low, high):
+    """'met' or 'missed' for the values of one figure, judged by the worst."""
+    if low is not None and min(values) < low:
         return "missed"
-    if high is not None and max(numbers) > high:
+    if high is not None and max(values) > high:
         return "missed"
     return "met"
 
@@ -89,20 +86,21 @@ def table(runs, rows):
                         misses.append(f"{bench} at {corner}: no value of {figure}")
                     continue
                 verdict = judge(value, low, high)
-                cells.append(value if verdict == "met" else f"**{value}** (missed)")
+                shown = " to ".join(f"{number:.4g}" for number in sorted({min(value), max(value)}))
+                cells.append(shown if verdict == "met" else f"**{shown}** (missed)")
                 if verdict == "missed":
-                    misses.append(f"{bench} at {corner}: {figure} = {value} {unit}, against {bound}")
+                    misses.append(f"{bench} at {corner}: {figure} = {shown} {unit}, against {bound}")
             lines.append(f"| {bench} | {figure} | {bound} {unit} | " + " | ".join(cells) + " |")
     return lines, misses
 
 
 def main(argv):
     if len(argv) < 3:
-        raise CrossingError("usage: crossings LOG LIMITS... (signoff sim output, then limits files)")
-    log = Path(argv[1])
-    if not log.is_file():
-        raise CrossingError(f"{log} is missing")
-    runs = parse(log.read_text())
+        raise CrossingError("usage: crossings FOLDER LIMITS... (signoff's build folder, then limits files)")
+    folder = Path(argv[1])
+    if not folder.is_dir():
+        raise CrossingError(f"{folder} is missing")
+    runs = collect(folder)
     lines, misses = table(runs, limits(argv[2:]))
     print("# Crossings")
     print()

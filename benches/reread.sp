@@ -1,8 +1,10 @@
 Lerix reread: re-read gain of the whole channel, 4 fC
-* A +4 fC hit in BX 31 and a -4 fC hit in BX 32 leave a 4 fC level in the sample of BX 31 and
-* none in BX 32. The trigger at edge 40 (LAT 8) re-reads BX 31, the one at edge 53 (LAT 20)
-* re-reads BX 32. The gain is the difference of the two held steps over 4 fC, so the pedestal
-* drops out.
+* A +4 fC hit in BX 31 leaves a 4 fC level in the sample of BX 31, and a -4 fC hit in BX 32 takes
+* the preamplifier back. The trigger at edge 40 (LAT 8) re-reads BX 31, the one at edge 53 (LAT 22)
+* re-reads the empty BX 30 before the hit. The gain is the difference of the two held steps over
+* 4 fC, so the pedestal drops out. The empty sample is taken before the hit, because the one after
+* the -4 fC hit still holds the part of the +4 fC level that the pseudo-resistor decayed in one BX
+* (1% at R.C1 of 10 us), which would read the gain high.
 
 .include $ROOT/benches/lib/channel.sp
 .param bx=96.15n t0=48.075n
@@ -19,14 +21,15 @@ Vtrig trigs 0 PWL(0 0 {t0+39*bx+20n} 0 {t0+39*bx+21n} {vddd} {t0+40*bx+20n} {vdd
 Rtrig trigs trig 100
 Rhi hirange 0 100
 
-* LAT 8 (01000), then LAT 20 (10100) from BX 45
+* LAT 8 (01000), then LAT 22 (10110) from BX 45
 Vl4 lat4s 0 PWL(0 0 {t0+45*bx+20n} 0 {t0+45*bx+21n} {vddd})
 Rl4 lat4s lat4 100
 Vl3 lat3s 0 PWL(0 {vddd} {t0+45*bx+20n} {vddd} {t0+45*bx+21n} 0)
 Rl3 lat3s lat3 100
 Vl2 lat2s 0 PWL(0 0 {t0+45*bx+20n} 0 {t0+45*bx+21n} {vddd})
 Rl2 lat2s lat2 100
-Rl1 lat1 0 100
+Vl1 lat1s 0 PWL(0 0 {t0+45*bx+20n} 0 {t0+45*bx+21n} {vddd})
+Rl1 lat1s lat1 100
 Rl0 lat0 0 100
 
 * Hits

@@ -23,8 +23,11 @@ STATES = {
     "write": {"is", "wl0"},
     "closed": {"sr", "ls", "lr", "wl0"},
     "open": {"sr", "ls", "wl0"},
+    "soft": {"soft"},
 }
 SWEEP = "dec 20 1 10g"
+STRIP_R = 50
+FIT_BAND = (1e3, 30e6)
 TOP = 10e9
 
 BX = 96.15e-9
@@ -52,6 +55,30 @@ def subcircuits(text):
         if len(words) > 1 and words[0][0] in "xX":
             used.add(words[-1].lower())
     return defined, used
+
+
+def uppers(root, netlist):
+    """Levels above the listed cells that the netlist does not define itself.
+
+    Once a cell is drawn, the netlist holds its extraction, so the level of the same
+    name under cells/ is left out. A file that defines a cell the netlist already holds
+    next to one it lacks can't be split, and fails on the check for doubles.
+    """
+    defined = subcircuits(netlist)[0]
+    return [root / name for name in UPPER
+            if not (root / name).is_file() or not subcircuits((root / name).read_text())[0] <= defined]
+
+
+def doubles(texts):
+    """Fail on a subcircuit that the given netlists define more than once."""
+    seen = {}
+    for source, text in texts.items():
+        for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text):
+            seen.setdefault(name.lower(), []).append(source)
+    twice = {name: sources for name, sources in seen.items() if len(sources) > 1}
+    if twice:
+        raise BenchError("defined twice: " + "; ".join(f"{name} in {' and '.join(map(str, sources))}"
+                                                        for name, sources in sorted(twice.items())))
 
 
 def schematics(root, texts):
@@ -92,11 +119,11 @@ class Run:
     inputs: tuple
 
 
-def deck(state, header, netlist, root, leaves=(), hold=None, strip=10e-12):
+def deck(state, header, netlist, levels, leaves=(), hold=None, strip=10e-12):
     lines = [f"* Lerix ENC bench, {state} state",
              f'.include "{header}"', f'.include "{netlist}"',
              *(f'.include "{path}"' for path in leaves),
-             *(f'.include "{root / path}"' for path in UPPER),
+             *(f'.include "{path}"' for path in levels),
              ".options sparse", ""]
 
     lines += ["* Supplies and controls",
@@ -121,23 +148,48 @@ def deck(state, header, netlist, root, leaves=(), hold=None, strip=10e-12):
                   "rholdp holdp inp 100meg noisy=0", "rholdn holdn inn 100meg noisy=0"]
 
     lines += ["", ".control", "set num_threads=1",
-              "op", "let inp_dc = v(inp)", "let inn_dc = v(inn)", "print inp_dc", "print inn_dc",
-              f"noise v(xch.outp, xch.outn) iq {SWEEP} 1",
-              "setplot noise1",
-              f"wrdata {state}_noise.dat onoise_spectrum onoise_rstripp onoise_rstripn",
-              "", "* .noise stores nothing once a save list exists, so the list comes after it",
-              "save xch.outp xch.outn",
-              f"ac {SWEEP}",
-              "let zmag = mag(v(xch.outp, xch.outn))",
-              f"wrdata {state}_ac.dat zmag",
-              ".endc", ".end"]
+              "op", "let inp_dc = v(inp)", "let inn_dc = v(inn)", "print inp_dc", "print inn_dc"]
+    lines += soft_analyses() if state == "soft" else [
+        f"noise v(xch.outp, xch.outn) iq {SWEEP} 1",
+        "setplot noise1",
+        f"wrdata {state}_noise.dat onoise_spectrum onoise_rstripp onoise_rstripn",
+        "", "* .noise stores nothing once a save list exists, so the list comes after it",
+        "save xch.outp xch.outn",
+        f"ac {SWEEP}",
+        "let zmag = mag(v(xch.outp, xch.outn))",
+        f"wrdata {state}_ac.dat zmag"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(state, folder, header, netlist, root, leaves, strip, hold=None):
+def soft_analyses():
+    """Noise at the OTA's inputs, and the node voltages that give the input node's capacitance."""
+    return [f"noise v(inp, inn) iq {SWEEP} 1",
+            "setplot noise1",
+            "wrdata soft_noise.dat onoise_spectrum onoise_rstripp onoise_rstripn",
+            "", "save farp farn inp inn xch.outp xch.outn",
+            f"ac {SWEEP}",
+            "let far = v(farp) - v(farn)",
+            "let node = v(inp) - v(inn)",
+            "let across = node + v(xch.outp) - v(xch.outn)",
+            "let far_re = real(far)", "let far_im = imag(far)",
+            "let node_re = real(node)", "let node_im = imag(node)",
+            "let across_re = real(across)", "let across_im = imag(across)",
+            "wrdata soft_ac.dat far_re far_im node_re node_im across_re across_im"]
+
+
+@dataclasses.dataclass
+class Soft:
+    frequency: np.ndarray
+    inputs: np.ndarray
+    phasors: dict
+    levels: tuple
+
+
+def ngspice(state, folder, text, outputs):
     path = folder / f"enc_{state}.sp"
-    path.write_text(deck(state, header, netlist, root, leaves, hold, strip))
-    for old in (f"{state}_ac.dat", f"{state}_noise.dat"):
+    path.write_text(text)
+    for old in outputs:
         (folder / old).unlink(missing_ok=True)
     log = folder / f"enc_{state}.log"
     try:
@@ -153,10 +205,29 @@ def simulate(state, folder, header, netlist, root, leaves, strip, hold=None):
     inputs = read_figures(text, wanted="in[pn]_dc")
     if not {"inp_dc", "inn_dc"} <= set(inputs):
         raise BenchError(f"{log} holds no operating point of the inputs")
+    return inputs["inp_dc"], inputs["inn_dc"]
+
+
+def simulate(state, folder, header, netlist, levels, leaves, strip, hold=None):
+    text = deck(state, header, netlist, levels, leaves, hold, strip)
+    inputs = ngspice(state, folder, text, (f"{state}_ac.dat", f"{state}_noise.dat"))
     transfer = read_table(folder / f"{state}_ac.dat", ["frequency", "impedance"])
     frequency, spectra = read_noise(folder / f"{state}_noise.dat")
     strip = spectra["strip_p"] + spectra["strip_n"]
-    return Run(transfer, frequency, (spectra["total"] - strip).clip(min=0), strip, (inputs["inp_dc"], inputs["inn_dc"]))
+    return Run(transfer, frequency, (spectra["total"] - strip).clip(min=0), strip, inputs)
+
+
+def simulate_soft(folder, header, netlist, levels, leaves, strip):
+    text = deck("soft", header, netlist, levels, leaves, None, strip)
+    levels = ngspice("soft", folder, text, ("soft_ac.dat", "soft_noise.dat"))
+    names = ["far", "node", "across"]
+    table = read_table(folder / "soft_ac.dat", ["frequency", *(f"{name}_{part}" for name in names for part in ("re", "im"))])
+    frequency, spectra = read_noise(folder / "soft_noise.dat")
+    if len(table["frequency"]) != len(frequency) or not np.allclose(table["frequency"], frequency):
+        raise BenchError("the soft state's .ac and .noise sweeps differ")
+    phasors = {name: table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in names}
+    inputs = (spectra["total"] - spectra["strip_p"] - spectra["strip_n"]).clip(min=0)
+    return Soft(frequency, inputs, phasors, levels)
 
 
 def main():
@@ -168,17 +239,24 @@ def main():
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     temperature = noise.kelvin(float(os.environ["SIGNOFF_TEMP"]))
     strip = capacitance(os.environ.get("LERIX_CD", "10p"))
-    for path in [header, netlist, *(root / name for name in UPPER)]:
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    levels = uppers(root, netlist.read_text())
+    for path in levels:
         if not path.is_file():
             raise BenchError(f"{path} is missing")
 
     # Leaf cells that the bench does not list are simulated from their schematics.
-    leaves = schematics(root, [netlist.read_text(), *((root / name).read_text() for name in UPPER)])
-    write = simulate("write", folder, header, netlist, root, leaves, strip)
-    closed = simulate("closed", folder, header, netlist, root, leaves, strip, write.inputs)
-    opened = simulate("open", folder, header, netlist, root, leaves, strip, write.inputs)
+    texts = {netlist: netlist.read_text(), **{path: path.read_text() for path in levels}}
+    leaves = schematics(root, list(texts.values()))
+    doubles({**texts, **{path: path.read_text() for path in leaves}})
+    write = simulate("write", folder, header, netlist, levels, leaves, strip)
+    closed = simulate("closed", folder, header, netlist, levels, leaves, strip, write.inputs)
+    opened = simulate("open", folder, header, netlist, levels, leaves, strip, write.inputs)
+    soft = simulate_soft(folder, header, netlist, levels, leaves, strip)
 
-    # Sanity of the three states
+    # Sanity of the four states
     c1, corner = noise.write_transfer(write.transfer["frequency"], write.transfer["impedance"])
     if not 0.5 < c1 / C1_NOMINAL < 2:
         raise BenchError(f"the write charge gain gives C1 = {c1 * 1e15:.3g} fF, so the preamplifier is not working")
@@ -188,8 +266,25 @@ def main():
             raise BenchError(f"with LR {name}, the re-read charge gain gives C1 = {reread_c1 * 1e15:.3g} fF")
         if max(abs(np.subtract(run.inputs, write.inputs))) > 0.02:
             raise BenchError(f"with LR {name}, the inputs sit at {run.inputs[0]:.3f} V, not at the write level {write.inputs[0]:.3f} V")
+    for run in (closed, opened, soft):
         if len(run.frequency) != len(write.frequency) or not np.allclose(run.frequency, write.frequency):
             raise BenchError("the noise sweeps have different frequencies")
+    if max(abs(np.subtract(soft.levels, write.inputs))) > 0.02:
+        raise BenchError(f"in the soft state the inputs sit at {soft.levels[0]:.3f} V, not at the write level {write.inputs[0]:.3f} V")
+    output = np.abs(soft.phasors["across"] - soft.phasors["node"])
+    soft_c1 = noise.midband_c1(soft.frequency, output)
+    if not 0.5 < soft_c1 / c1 < 2:
+        raise BenchError(f"in the soft state the charge gain gives C1 = {soft_c1 * 1e15:.3g} fF")
+
+    # Soft path and input node
+    band = (soft.frequency >= FIT_BAND[0]) & (soft.frequency <= FIT_BAND[1])
+    conductance, feedback, own, misfit = noise.input_node(
+        soft.frequency[band], *(soft.phasors[name][band] for name in ("far", "node", "across")), strip)
+    if misfit > 0.02:
+        raise BenchError(f"the input node's current balance misses by {misfit:.1%} in the soft state")
+    if not 0.5 < feedback / c1 < 2:
+        raise BenchError(f"the soft state's feedback capacitance is {feedback * 1e15:.3g} fF")
+    tau, node = feedback / conductance, strip + own
 
     # Terms
     frequency, gain = write.frequency, noise.reread_gain(c1, CELL_RATIO)
@@ -199,23 +294,41 @@ def main():
         reread = noise.cds_integral(frequency, getattr(closed, part), getattr(opened, part), CDS_PERIOD, frequency[0], TOP)
         return noise.enc_write(written ** 0.5, c1), noise.enc_reread(reread ** 0.5, gain)
 
+    # The figure is the first sample written after a re-read or a wake-up. It carries the
+    # whole charge that the soft release froze on C1, which the pseudo-resistor drains over
+    # tens of us, while every other term is the same for each sample. The OTA's 1/f noise is
+    # counted from the pseudo-resistor corner, as in the write term, although below the soft
+    # corner it mostly cancels against the sample's own noise, so the term errs a few % high.
+    strip_density = np.full_like(frequency, 2 * noise.resistor_density(STRIP_R, temperature) ** 2)
+    frozen = {
+        "ota": noise.soft_release(frequency, soft.inputs, node, tau, corner, TOP),
+        "strip": noise.soft_release(frequency, strip_density, strip, tau, corner, TOP),
+        "kt_c1": noise.enc_reset(c1, temperature),
+    }
+
     write_term, reread_term = sampled("amplifier")
     terms = {
         "write": write_term,
         "reread": reread_term,
         "strip": noise.quadrature(*sampled("strip")),
         "cell": noise.enc_cell(CELL_RATIO * c1, c1, temperature),
-        "reset": noise.enc_reset(c1, temperature),
+        "reset": noise.quadrature(*frozen.values()),
         "latch": noise.enc_latch(LATCH_CL, LATCH_HOLD, gain, temperature),
     }
 
-    print("note: an estimate from .noise of the channel in fixed write and re-read states, "
+    print("note: an estimate from .noise of the channel in fixed write, re-read and soft reset states, "
           "since ngspice has no periodic noise analysis")
     if leaves:
         print(f"note: {', '.join(path.stem for path in leaves)} simulated from their schematics")
     print(f"strip_pf = {strip * 1e12:.4g}")
     print(f"c1_ff = {c1 * 1e15:.4g}")
     print(f"pr_corner_hz = {corner:.4g}")
+    print(f"soft_kohm = {1e-3 / conductance:.4g}")
+    print(f"soft_tau_ns = {tau * 1e9:.4g}")
+    print(f"input_pf = {node * 1e12:.4g}")
+    print(f"input_nv = {np.sqrt(noise.interpolate(frequency, soft.inputs, np.array([1 / (2 * np.pi * tau)]))[0]) * 1e9:.4g}")
+    for name, value in frozen.items():
+        print(f"reset_{name}_e = {value:.4g}")
     for name, value in terms.items():
         print(f"enc_{name}_e = {value:.4g}")
     print(f"enc_e = {noise.quadrature(*terms.values()):.4g}")

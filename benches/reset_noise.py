@@ -179,10 +179,18 @@ def noise_names(text, cell, path):
             if re.match(r"sky130_fd_pr__[np]fet", model, re.I)}
 
 
+def resistor_names(text, cell, path):
+    """.noise vector names of the poly resistors of a subcircuit placed at path (head and body each)."""
+    return sorted(f"onoise_r.{path}.{name}.{part}".lower()
+                  for name, _, model, _ in instances(subcircuit(text, cell))
+                  if re.match(r"sky130_fd_pr__res_(high|xhigh)_po", model, re.I) for part in ("rhead", "rbody"))
+
+
 def noise_groups(ota, feedback):
     groups = {"ota": sorted(noise_names(ota, "lerix_ota", "xcore.xota").values())}
     if not groups["ota"]:
         raise BenchError("lerix_ota has no transistors")
+    groups["ota"] += resistor_names(ota, "lerix_ota", "xcore.xota")
     switches = noise_names(feedback, "lerix_feedback", "xcore.xfb")
     for port, (names, _) in SWITCHES.items():
         groups[port.lower()] = [switches[name.lower()] for name in names]
@@ -223,7 +231,7 @@ def circuit(folder, controls, sigma=None, quiet=None):
 
     lines += ["", "* Bias, core, strip and dummy, pipeline load",
               "xbias pd vbp vbn vcasp vcasn ipr vlr vdda 0 vddd 0 lerix_bias",
-              "xcore inp inn gp gn outp outn vcm is cs rs soft vbp vbn vcasp vcasn ipr vdda 0 vddd 0 "
+              "xcore inp inn gp gn outp outn outp outn vcm pd is cs rs soft vbp vbn vcasp vcasn ipr vdda 0 vddd 0 "
               + " ".join(port.lower() for port in SWITCHES) + " lerix_core_noisy",
               "xsp sp farp lerix_strip", "xsn sn farn lerix_strip",
               "cloadp outp 0 1.5p", "cloadn outn 0 1.5p", "",

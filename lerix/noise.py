@@ -128,6 +128,42 @@ def enc_reset(c1, temperature):
     return np.sqrt(2 * K * temperature * c1) / Q
 
 
+def soft_release(frequency, psd, capacitance, tau, low, high):
+    """Charge (e) that opening the soft path freezes on the input node.
+
+    psd is the noise density across the inputs while the soft path is closed. The node's
+    capacitance to ground turns it into charge, and the soft path passes that charge to
+    C1 only below its corner 1/(2 pi tau).
+    """
+    if not capacitance > 0 or not tau > 0:
+        raise NoiseError(f"no soft release with {capacitance:.3g} F and a time constant of {tau:.3g} s")
+    weight = 1 / (1 + (2 * np.pi * np.asarray(frequency) * tau) ** 2)
+    return capacitance * np.sqrt(band_integral(frequency, np.asarray(psd) * weight, low, high)) / Q
+
+
+def input_node(frequency, far, node, across, strip):
+    """Soft path conductance, feedback and input capacitance from the input node's current balance.
+
+    The arguments are differential phasors per ampere into the strip's far end: far at the
+    strip's far end, node at the OTA inputs and across over C1. Every unit of input current
+    goes into the strip, the input node's own capacitance or the feedback, so
+    1 - s strip far = (G + s C1) across + s C node, which is fitted over the sweep.
+    Returns G, C1, C and the worst relative misfit.
+    """
+    s = 2j * np.pi * np.asarray(frequency)
+    far, node, across = (np.asarray(value, complex) for value in (far, node, across))
+    if not all(np.all(np.isfinite(value)) for value in (far, node, across)) or len(s) < 3:
+        raise NoiseError("the input node's phasors are missing or not finite")
+    current = 1 - s * strip * far
+    matrix = np.stack([across, s * across, s * node], axis=1)
+    solution = np.linalg.lstsq(np.concatenate([matrix.real, matrix.imag]),
+                               np.concatenate([current.real, current.imag]), rcond=None)[0]
+    if not np.all(solution > 0):
+        raise NoiseError("the input node does not balance with a positive conductance and capacitances")
+    misfit = np.max(np.abs(matrix @ solution - current) / np.abs(current))
+    return (*(float(value) for value in solution), float(misfit))
+
+
 def enc_latch(cl, hold, gain, temperature):
     """kT/C of LR and LS opening, both sides, referred back through the latch divider."""
     reset = K * temperature / (cl + hold)

@@ -169,7 +169,23 @@ def test_noise_groups_name_the_devices():
     assert groups["sfn"] == ["onoise.m.xcore.xfb.xmsn.msky130_fd_pr__nfet_01v8"]
 
 
+def test_noise_groups_count_the_ota_resistors():
+    ota = ".subckt lerix_ota a b\nXM1 a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1\nXR1 a 0 0 sky130_fd_pr__res_high_po w=1.41 l=9\n.ends\n"
+    groups = reset_noise.noise_groups(ota, FEEDBACK)
+    assert groups["ota"] == ["onoise.m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8",
+                             "onoise_r.xcore.xota.xr1.rbody", "onoise_r.xcore.xota.xr1.rhead"]
+
+
 # Decks and ngspice
+
+def test_core_instance_fills_every_port():
+    header = [line.split() for line in reset_noise.noisy_cells(CORE, FEEDBACK).splitlines()
+              if line.lower().startswith(".subckt lerix_core_noisy")][0]
+    deck = reset_noise.circuit(Path("/run"), dict.fromkeys(reset_noise.CONTROLS, 0))
+    instance = [line.split() for line in deck if line.startswith("xcore ")][0]
+    assert len(instance) - 2 == len(header) - 2
+    assert instance[-1] == "lerix_core_noisy" and instance[1:5] == ["inp", "inn", "gp", "gn"]
+
 
 def test_soft_sequence_times():
     controls, quiet, stop = reset_noise.timing("soft")

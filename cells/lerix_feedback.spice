@@ -43,10 +43,11 @@ XMrnn OUTN rsg INP VSSA sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 p
 XMrnp OUTN rsb INP VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * Soft reset across C1
-* A long channel in triode, about 200 kOhm at tt and 400 kOhm at ss_cold: over 3 time constants
-* of C1 in the 4 BX that SOFT is on
-XMsp OUTP sfg INN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsn OUTN sfg INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A long low-Vt channel in triode: R C1 of 95 ns at tt and 143 ns at ss_cold, so the 4 BX that SOFT
+* is on hold 2.7 time constants at ss_cold. The charge it freezes falls only as 1/sqrt(R C1), and
+* the low Vt keeps the corner spread of R near 1.5 where the standard device gives 1.8.
+XMsp OUTP sfg INN VSSA sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsn OUTN sfg INP VSSA sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Local drivers
 XMi1p isb IS VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

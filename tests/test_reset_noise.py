@@ -166,7 +166,7 @@ def test_noise_groups_name_the_devices():
     assert "onoise.m.xcore.xota.xminp.msky130_fd_pr__pfet_01v8_lvt" in groups["ota"]
     assert groups["rsp"] == ["onoise.m.xcore.xfb.xmrpn.msky130_fd_pr__nfet_01v8_lvt",
                              "onoise.m.xcore.xfb.xmrpp.msky130_fd_pr__pfet_01v8_lvt"]
-    assert groups["sfn"] == ["onoise.m.xcore.xfb.xmsn.msky130_fd_pr__nfet_01v8"]
+    assert groups["sfn"] == ["onoise.m.xcore.xfb.xmsn.msky130_fd_pr__nfet_01v8_lvt"]
 
 
 def test_noise_groups_count_the_ota_resistors():

@@ -25,6 +25,7 @@ STATES = {
     "open": {"sr", "ls", "wl0"},
     "soft": {"soft"},
 }
+# The soft path sets the inputs' level in its own state, so only the re-read states need a hold
 SWEEP = "dec 20 1 10g"
 STRIP_R = 50
 FIT_BAND = (1e3, 30e6)
@@ -183,7 +184,7 @@ class Soft:
     frequency: np.ndarray
     inputs: np.ndarray
     phasors: dict
-    levels: tuple
+    dc: tuple
 
 
 def ngspice(state, folder, text, outputs):
@@ -219,7 +220,7 @@ def simulate(state, folder, header, netlist, levels, leaves, strip, hold=None):
 
 def simulate_soft(folder, header, netlist, levels, leaves, strip):
     text = deck("soft", header, netlist, levels, leaves, None, strip)
-    levels = ngspice("soft", folder, text, ("soft_ac.dat", "soft_noise.dat"))
+    dc = ngspice("soft", folder, text, ("soft_ac.dat", "soft_noise.dat"))
     names = ["far", "node", "across"]
     table = read_table(folder / "soft_ac.dat", ["frequency", *(f"{name}_{part}" for name in names for part in ("re", "im"))])
     frequency, spectra = read_noise(folder / "soft_noise.dat")
@@ -227,7 +228,7 @@ def simulate_soft(folder, header, netlist, levels, leaves, strip):
         raise BenchError("the soft state's .ac and .noise sweeps differ")
     phasors = {name: table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in names}
     inputs = (spectra["total"] - spectra["strip_p"] - spectra["strip_n"]).clip(min=0)
-    return Soft(frequency, inputs, phasors, levels)
+    return Soft(frequency, inputs, phasors, dc)
 
 
 def main():
@@ -269,8 +270,8 @@ def main():
     for run in (closed, opened, soft):
         if len(run.frequency) != len(write.frequency) or not np.allclose(run.frequency, write.frequency):
             raise BenchError("the noise sweeps have different frequencies")
-    if max(abs(np.subtract(soft.levels, write.inputs))) > 0.02:
-        raise BenchError(f"in the soft state the inputs sit at {soft.levels[0]:.3f} V, not at the write level {write.inputs[0]:.3f} V")
+    if max(abs(np.subtract(soft.dc, write.inputs))) > 0.02:
+        raise BenchError(f"in the soft state the inputs sit at {soft.dc[0]:.3f} V, not at the write level {write.inputs[0]:.3f} V")
     output = np.abs(soft.phasors["across"] - soft.phasors["node"])
     soft_c1 = noise.midband_c1(soft.frequency, output)
     if not 0.5 < soft_c1 / c1 < 2:

@@ -11,4 +11,6 @@ near 10, close to the input pair's own transconductance.
 lowers their noise current for the same headroom, and the NMOS cascodes were widened. The input
 cascodes went to L=1, which also gives them room at ff_hot. In the signoff run of lerix.toml the
 estimate is 1481 e at 27 C and 1637 e at 85 C, under the 2000 e limit and over the 1500 e stretch.
-The reset residue that the seeded run found (doc/notes/reset-noise.md) is not in that estimate yet.
+The reset residue that the seeded run found (doc/notes/reset-noise.md) was not in that estimate.
+With it, and with slower soft devices, the estimate is 1549 e at 27 C and 1701 e at 85 C
+(doc/notes/enc-reset.md).

@@ -42,8 +42,11 @@ WINDOW = 25e-9
 SEEDS = range(1, 21)
 
 # Sizing sweep and the band the flat densities are fitted over
+# The soft release freezes noise from around its corner (1 to 2 MHz). The OTA's input-referred
+# density rises above 20 MHz, where its output stage adds noise that no gate source can stand
+# for, and a fit up to 1 GHz sized the gate sources 1.4 times too large for that band.
 SWEEP = "dec 20 1k 10g"
-BAND = (1e6, 1e9)
+BAND = (1e6, 1e7)
 C1_NOMINAL = 300e-15
 
 KIT = "sky130A/libs.tech/combined"

@@ -1,15 +1,17 @@
 # Charge left on C1 by the hard and soft resets
 
-The soft reset does drain what the hard reset freezes on C1, but it leaves 839 e rms across the two
-C1, not the 311 e of sqrt(2 kT C1). Most of what remains is the OTA's own series noise and not the
-soft path's kT C1. The hard reset alone leaves 3755 e rms, about twice the design review's
-1400 e a side (1980 e across both, finding R3), and here too the OTA dominates.
+The soft reset drains what the hard reset freezes on C1, but it leaves 522 e rms across the two C1,
+not the 311 e of sqrt(2 kT C1). Most of the rest is the OTA's own series noise, frozen through the
+input node's capacitance, and the ENC estimate now carries it: its reset term is 552 e at tt and
+27 C (doc/notes/enc-reset.md). The hard reset alone leaves 2245 e rms, and here too the OTA
+dominates.
 
 The run is `make reset-noise`, which calls `python3 benches/reset_noise.py`. It ran at tt, 1.8 V and
 27 C on the schematic netlists, with ngspice 45 set up as in the signoff runs, and with the cells at
-md5 870196dd (lerix_ota), b1fa97a8 (lerix_feedback), 4a4f9c08 (lerix_core) and e3200bff
-(lerix_bias). The whole run takes about three minutes with two simulations at a time. Its decks,
-logs, per-seed residues (residues.csv) and figures (summary.txt) are left in build/reset-noise/.
+md5 94c15382 (lerix_ota), fd1f5dda (lerix_feedback), f2df8854 (lerix_core) and 2f369d45
+(lerix_bias), whose soft devices are the 0.42/20 low-Vt NMOS. The whole run takes two to four
+minutes with two simulations at a time. Its decks, logs, per-seed residues (residues.csv) and
+figures (summary.txt) are left in build/reset-noise/.
 
 The bench holds the core with the bias block, the strip and dummy of benches/lib/stimulus.sp
 (10 pF behind 50 ohm), 1.5 pF on each output and VCM at 0.6 V. IS and CS stay low, so the
@@ -25,23 +27,24 @@ source is a trrandom Gaussian of sigma s whose value is held for dt = 0.5 ns. Su
 one-sided density of about 2 s^2 dt, flat up to 1/(2 dt) = 1 GHz, so s = sqrt(S / (2 dt)) for a
 wanted density S. The densities come from .noise of the same circuit, once held in reset (RS
 closed) and once in the soft state (SOFT closed, RS open). Each device's contribution to the
-differential output is summed by group, and dividing by the power gain from the group's own source
-(from .ac) gives the source density. A flat density is fitted to the output power between 1 MHz
-and 1 GHz. The eight groups carry 100.0% of the output noise in that band in both states.
+differential output is summed by group (the OTA group holds its poly resistors too), and dividing
+by the power gain from the group's own source (from .ac) gives the source density. A flat density
+is fitted to the output power between 1 and 10 MHz, the band around the soft corner (1.7 MHz) where
+the soft release freezes its noise. The eight groups carry 100.0% of the output noise in that band
+in both states.
 
 | Source (each side) | Sized in | Density | Equivalent | sigma |
 |---|---|---|---|---|
-| OTA gate | reset | 4.13 nV/sqrt(Hz) | input-referred white level | 131 uV |
-| RS transmission gate | reset | 1.73 nV/sqrt(Hz) | 4kTR with R = 180 ohm | 55 uV |
-| Soft device | soft | 61.8 nV/sqrt(Hz) | 4kTR with R = 230 kohm, R C1 = 69 ns | 1.95 mV |
+| OTA gate | reset | 2.46 nV/sqrt(Hz) | input-referred white level | 78 uV |
+| RS transmission gate | reset | 1.70 nV/sqrt(Hz) | 4kTR with R = 174 ohm | 54 uV |
+| Soft device | soft | 68.8 nV/sqrt(Hz) | 4kTR with R = 286 kohm | 2.18 mV |
 | Strip resistor | reset | 0.91 nV/sqrt(Hz) | 4kTR with R = 50 ohm | 29 uV |
 
-The OTA fitted in the soft state gives 3.89 nV/sqrt(Hz), because that state weights lower
-frequencies. The OTA's 1/f noise is left out on purpose. Noise below 1 MHz changes little over the
-sequence, so it shifts the residue and the samples written after it alike, and it belongs to the
-1/f term of the ENC. As a check of the sizing, the differential output in reset
-shows 96.1 uV rms over the 20 transients, against 94.4 uV predicted from the held sources
-through the .ac transfers.
+The OTA fitted in the soft state gives 2.78 nV/sqrt(Hz). The OTA's 1/f noise is left out on
+purpose. Noise below 1 MHz changes little over the sequence, so it shifts the residue and the
+samples written after it alike, and it belongs to the 1/f term of the ENC. As a check of the sources,
+the differential output in reset shows 70.8 uV rms over the 20 transients, against 70.1 uV
+predicted from the held sources through the .ac transfers.
 
 The residue is read as charge. All noise stops 5 ns after the last switch has opened, and the
 voltage across C1, (OUTP - INN) - (OUTN - INP), is averaged over 50 ns starting 200 ns later,
@@ -52,34 +55,39 @@ own three MIM units. Seeds 1 to 20 are set with `.option seed`, and a seed repea
 20 seeds an rms figure is good to about 16%.
 
 The `--only` option keeps some sources on and silences the rest, with the same seeds, which splits
-each residue by cause.
+each residue by cause. The last column is the matching part of the enc bench's reset term
+(`make enc`, tt, 27 C, schematic).
 
-| Noise on | After RS alone (e rms) | After SOFT (e rms) |
-|---|---|---|
-| all sources | 3755 | 839 |
-| OTA gates only (`--only gp gn`) | 3598 | 732 |
-| RS switches only (`--only rsp rsn`) | 612 | 0.5 |
-| soft devices only (`--only sfp sfn`) | 1 | 283 |
-| strip resistors only (`--only stp stn`) | 521 | 131 |
-| sqrt(2 kT C1)/q | | 311 |
+| Noise on | After RS alone (e rms) | After SOFT (e rms) | ENC estimate (e) |
+|---|---|---|---|
+| all sources | 2245 | 522 | 552 |
+| OTA gates only (`--only gp gn`) | 2180 | 440 | 436 |
+| RS switches only (`--only rsp rsn`) | 535 | 3.5 | |
+| soft devices only (`--only sfp sfn`) | 1.8 | 305 | 311 |
+| strip resistors only (`--only stp stn`) | 770 | 132 | 130 |
+
+With the previous soft devices (0.42/12 standard NMOS, R C1 75 ns) the same run leaves 524 e after
+SOFT and 2190 e after RS alone. The estimate expects the slower devices to take 7% off the residue,
+which 20 seeds can't resolve.
 
 The noiseless run leaves no differential charge, since the circuit is symmetric, and the means over
-the seeds (170 e after RS, -160 e after SOFT) lie inside their standard errors of 840 e and 190 e.
+the seeds (152 e after RS, -62 e after SOFT) lie inside their standard errors of 500 e and 117 e.
 
-The soft devices on their own leave 283 e, which is sqrt(2 kT C1) within the statistical error, so
+The soft devices on their own leave 305 e, which is sqrt(2 kT C1) within the statistical error, so
 the bench gets the textbook answer where one exists. The hard reset's residue does not come from the
 switch's kT/C. While RS is closed, the loop holds the input node and puts the switch noise on the
-output, so the RS thermal noise freezes only 612 e. The input node instead follows the OTA's own
+output, so the RS thermal noise freezes only 535 e. The input node instead follows the OTA's own
 noise over the wide bandwidth of the reset loop, and opening RS freezes C_in times that voltage on
 C1. The soft path works the same way at a lower bandwidth. While SOFT is closed, C1 follows the
 OTA noise only through R C1, so opening it freezes about C_in e_n / sqrt(4 R C1), where e_n is the
-differential input-referred density. With C_in near 12 pF, e_n = 5.8 nV/sqrt(Hz) and R C1 = 69 ns,
-that gives about 830 e, and the run shows 732 e. Four BX are 5.6 time constants, so only about
-14 e of the hard residue is left.
+differential density across the inputs. With 11.5 pF, e_n = 3.5 nV/sqrt(Hz) and R C1 = 95 ns the
+white part alone is about 400 e, and the run shows 440 e. Four BX are 4.0 time constants at tt, so
+about 40 e of the hard residue is left. The hard-reset column is from sources fitted at 1 to 10 MHz.
+The reset loop passes noise up to about 70 MHz, where the OTA's input-referred density is higher,
+so that column reads low.
 
-The ENC budget carries 310 e for the pseudo-resistor and soft-reset kT C1. Samples written within
-a few pseudo-resistor time constants (10 to 50 us) after a re-read or a wake-up carry 839 e
-instead, which takes the 1340 e estimate at 27 C to about 1550 e. That is inside the 2000 e limit
-but over the 1500 e stretch. The OTA term falls only as 1/sqrt(R C1), so a slower soft path helps
-little unless SOFT also stays on longer. Doubling R C1 to about 140 ns would cut the OTA term to
-about 520 e but leave 6% of the hard residue (about 230 e) after 4 BX.
+The first cut's run (soft devices 0.42/12 standard NMOS, R C1 69 ns) left 839 e after SOFT, with the
+sources fitted from 1 MHz to 1 GHz. That band sized the OTA gate sources for the output stage's noise
+above 20 MHz, which a gate source can't stand for. On the current cells the wide band gives
+3.53 nV/sqrt(Hz) a side and 679 e after SOFT, against 2.46 nV/sqrt(Hz) and 522 e with the narrow one,
+and only the narrow one agrees with the .noise estimate term by term.

@@ -26,8 +26,10 @@ strip noise and sqrt(2 kT C1). Counting the OTA's 1/f noise below the soft corne
 5%, since that part moves the sample's own noise alike. The figure is the first sample written after
 a re-read, which carries the whole residue before the pseudo-resistor drains it.
 
-At tt the soft state's inputs show 3.56 nV/√Hz at the soft corner, less than the 5.8 nV/√Hz that
-the first cut's seeded run was sized with, and the input node holds 11.5 pF.
+At tt the soft state's inputs show 3.56 nV/√Hz at the soft corner and the input node holds
+11.5 pF. The 5.8 nV/√Hz of the first cut's seeded run came from a fit band that took in the output
+stage's noise above 20 MHz. Refitted around the soft corner, the seeded run on the current cells
+agrees with each part of the term within its statistical error (doc/notes/reset-noise.md).
 
 **Fix in the circuit.** The soft devices were 0.42/12 standard NMOS, with R C1 of 75 ns at tt and
 132 ns at ss_cold. They are now 0.42/20 low-Vt NMOS. The lower threshold narrows the spread of the

@@ -8,6 +8,7 @@ CD ?= 10p
 
 include mk/ctrl.mk
 include mk/reset_noise.mk
+include mk/layout.mk
 
 .PHONY: all build typ corners mc wake enc check test signoff pending layout pex model logic flow clean
 
@@ -51,7 +52,7 @@ check: build
 	exit $$status
 
 # Parts of the specification not built yet; each is listed in signoff/pending
-layout pex model logic flow:
+model logic flow:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

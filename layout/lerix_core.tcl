@@ -1,0 +1,383 @@
+# Lerix preamplifier core (cells/lerix_core.spice), drawn from the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lerix_core.tcl
+# Writes build/gds/lerix_core.gds (LERIX_GDS overrides the path).
+
+# Devices, keyed like the schematic's instances
+# MOS: model, total W, L, fingers, nets D G S B. Resistor: model, w, l, nets A B body.
+# MIM: model, w, l, nets top bottom. A size change or a new device is one line here.
+array set dev {
+  Xota.XMtail   {pfet_01v8      224   1    56  {tail VBP VDDA VDDA}}
+  Xota.XMinp    {pfet_01v8_lvt  1000  0.5  100 {dn INP tail tail}}
+  Xota.XMinn    {pfet_01v8_lvt  1000  0.5  100 {dp INN tail tail}}
+  Xota.XMcin    {pfet_01v8_lvt  800   1    80  {fn VSSA dn VDDA}}
+  Xota.XMcip    {pfet_01v8_lvt  800   1    80  {fp VSSA dp VDDA}}
+  Xota.XMfn     {nfet_01v8_lvt  48    0.5  12  {fn cmfb rfn VSSA}}
+  Xota.XMsn     {nfet_01v8_lvt  80    0.5  20  {fn slow rsn VSSA}}
+  Xota.XMfp     {nfet_01v8_lvt  48    0.5  12  {fp cmfb rfp VSSA}}
+  Xota.XMsp     {nfet_01v8_lvt  80    0.5  20  {fp slow rsp VSSA}}
+  Xota.XMncn    {nfet_01v8      100   2    25  {OTAN VCASN fn VSSA}}
+  Xota.XMncp    {nfet_01v8      100   2    25  {OTAP VCASN fp VSSA}}
+  Xota.XMpcn    {pfet_01v8      32    1    4   {OTAN VCASP pn VDDA}}
+  Xota.XMpcp    {pfet_01v8      32    1    4   {OTAP VCASP pp VDDA}}
+  Xota.XMpln    {pfet_01v8      16    1    4   {pn VBP VDDA VDDA}}
+  Xota.XMplp    {pfet_01v8      16    1    4   {pp VBP VDDA VDDA}}
+  Xota.XMct1    {pfet_01v8      8     1    2   {ct1 VBP VDDA VDDA}}
+  Xota.XMct2    {pfet_01v8      8     1    2   {ct2 VBP VDDA VDDA}}
+  Xota.XMca1    {pfet_01v8_lvt  40    0.5  4   {cmx OUTP ct1 VDDA}}
+  Xota.XMca2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct1 VDDA}}
+  Xota.XMcb1    {pfet_01v8_lvt  40    0.5  4   {cmx OUTN ct2 VDDA}}
+  Xota.XMcb2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct2 VDDA}}
+  Xota.XMcdc    {nfet_01v8      50    2    12  {cmfb VCASN cmr VSSA}}
+  Xota.XMcd     {nfet_01v8_lvt  8     0.5  2   {cmr cmfb rd VSSA}}
+  Xota.XMcx     {nfet_01v8_lvt  8     0.5  2   {cmx cmx rx VSSA}}
+  Xota.XRfn1    {res_high_po_1p41  1.41  9.64  {rfn VSSA VSSA}}
+  Xota.XRfn2    {res_high_po_1p41  1.41  9.64  {rfn VSSA VSSA}}
+  Xota.XRfn3    {res_high_po_1p41  1.41  9.64  {rfn VSSA VSSA}}
+  Xota.XRsn1    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
+  Xota.XRsn2    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
+  Xota.XRsn3    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
+  Xota.XRsn4    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
+  Xota.XRsn5    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
+  Xota.XRfp1    {res_high_po_1p41  1.41  9.64  {rfp VSSA VSSA}}
+  Xota.XRfp2    {res_high_po_1p41  1.41  9.64  {rfp VSSA VSSA}}
+  Xota.XRfp3    {res_high_po_1p41  1.41  9.64  {rfp VSSA VSSA}}
+  Xota.XRsp1    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
+  Xota.XRsp2    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
+  Xota.XRsp3    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
+  Xota.XRsp4    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
+  Xota.XRsp5    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
+  Xota.XRd1     {res_high_po_1p41  1.41  9.64  {rd rd1 VSSA}}
+  Xota.XRd2     {res_high_po_1p41  1.41  9.64  {rd1 VSSA VSSA}}
+  Xota.XRx1     {res_high_po_1p41  1.41  9.64  {rx rx1 VSSA}}
+  Xota.XRx2     {res_high_po_1p41  1.41  9.64  {rx1 VSSA VSSA}}
+  Xota.XRlag    {res_high_po_0p35  0.35  600   {cmfb slow VSSA}}
+  Xfb.XC1p1     {cap_mim_m3_1  6.92 6.92 {INN OUTP}}
+  Xfb.XC1p2     {cap_mim_m3_1  6.92 6.92 {INN OUTP}}
+  Xfb.XC1p3     {cap_mim_m3_1  6.92 6.92 {INN OUTP}}
+  Xfb.XC1n1     {cap_mim_m3_1  6.92 6.92 {INP OUTN}}
+  Xfb.XC1n2     {cap_mim_m3_1  6.92 6.92 {INP OUTN}}
+  Xfb.XC1n3     {cap_mim_m3_1  6.92 6.92 {INP OUTN}}
+  Xfb.XC2p1     {cap_mim_m3_1  6.92 6.92 {c2p OUTP}}
+  Xfb.XC2p2     {cap_mim_m3_1  6.92 6.92 {c2p OUTP}}
+  Xfb.XC2p3     {cap_mim_m3_1  6.92 6.92 {c2p OUTP}}
+  Xfb.XC2n1     {cap_mim_m3_1  6.92 6.92 {c2n OUTN}}
+  Xfb.XC2n2     {cap_mim_m3_1  6.92 6.92 {c2n OUTN}}
+  Xfb.XC2n3     {cap_mim_m3_1  6.92 6.92 {c2n OUTN}}
+  Xfb.XMc2pn    {nfet_01v8_lvt  2     0.15 1   {c2p csg INN VSSA}}
+  Xfb.XMc2pp    {pfet_01v8_lvt  2     0.35 1   {c2p csb INN VDDA}}
+  Xfb.XMc2nn    {nfet_01v8_lvt  2     0.15 1   {c2n csg INP VSSA}}
+  Xfb.XMc2np    {pfet_01v8_lvt  2     0.35 1   {c2n csb INP VDDA}}
+  Xfb.XMprr     {pfet_01v8_lvt  50    0.5  5   {IPR IPR VCM VDDA}}
+  Xfb.XMprp     {pfet_01v8_lvt  0.42  10   1   {OUTP IPR prp VDDA}}
+  Xfb.XMprn     {pfet_01v8_lvt  0.42  10   1   {OUTN IPR prn VDDA}}
+  Xfb.XMpsp     {nfet_01v8      0.42  0.5  1   {prp isg INN VSSA}}
+  Xfb.XMpsn     {nfet_01v8      0.42  0.5  1   {prn isg INP VSSA}}
+  Xfb.XMrpn     {nfet_01v8_lvt  6     0.15 1   {OUTP rsg INN VSSA}}
+  Xfb.XMrpp     {pfet_01v8_lvt  6     0.35 1   {OUTP rsb INN VDDA}}
+  Xfb.XMrnn     {nfet_01v8_lvt  6     0.15 1   {OUTN rsg INP VSSA}}
+  Xfb.XMrnp     {pfet_01v8_lvt  6     0.35 1   {OUTN rsb INP VDDA}}
+  Xfb.XMsp      {nfet_01v8      0.42  12   1   {OUTP sfg INN VSSA}}
+  Xfb.XMsn      {nfet_01v8      0.42  12   1   {OUTN sfg INP VSSA}}
+  Xfb.XMi1p     {pfet_01v8      1     0.15 1   {isb IS VDDD VDDD}}
+  Xfb.XMi1n     {nfet_01v8      0.5   0.15 1   {isb IS VSSD VSSD}}
+  Xfb.XMi2p     {pfet_01v8      1     0.15 1   {isg isb VDDD VDDD}}
+  Xfb.XMi2n     {nfet_01v8      0.5   0.15 1   {isg isb VSSD VSSD}}
+  Xfb.XMc1p     {pfet_01v8      1     0.15 1   {csb CS VDDD VDDD}}
+  Xfb.XMc1n     {nfet_01v8      0.5   0.15 1   {csb CS VSSD VSSD}}
+  Xfb.XMc2p     {pfet_01v8      1     0.15 1   {csg csb VDDD VDDD}}
+  Xfb.XMc2n     {nfet_01v8      0.5   0.15 1   {csg csb VSSD VSSD}}
+  Xfb.XMr1p     {pfet_01v8      2     0.15 1   {rsb RS VDDD VDDD}}
+  Xfb.XMr1n     {nfet_01v8      1     0.15 1   {rsb RS VSSD VSSD}}
+  Xfb.XMr2p     {pfet_01v8      2     0.15 1   {rsg rsb VDDD VDDD}}
+  Xfb.XMr2n     {nfet_01v8      1     0.15 1   {rsg rsb VSSD VSSD}}
+  Xfb.XMs1p     {pfet_01v8      1     0.15 1   {sfb SOFT VDDD VDDD}}
+  Xfb.XMs1n     {nfet_01v8      0.5   0.15 1   {sfb SOFT VSSD VSSD}}
+  Xfb.XMs2p     {pfet_01v8      1     0.15 1   {sfg sfb VDDD VDDD}}
+  Xfb.XMs2n     {nfet_01v8      0.5   0.15 1   {sfg sfb VSSD VSSD}}
+  dummy.in      {pfet_01v8_lvt  20    0.5  2   {tail tail tail tail}}
+  dummy.cm      {pfet_01v8_lvt  20    0.5  2   {VDDA VDDA VDDA VDDA}}
+  dummy.c       {cap_mim_m3_1  6.92 6.92 {VSSA VSSA}}
+}
+
+# Rows, bottom to top; NAME/k is one of k equal finger groups of NAME
+set rows {
+  {isosub Xfb.XMi1p Xfb.XMi1n Xfb.XMi2p Xfb.XMi2n Xfb.XMc1p Xfb.XMc1n Xfb.XMc2p Xfb.XMc2n
+    Xfb.XMr1p Xfb.XMr1n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n}
+  {- Xfb.XMc2pn Xfb.XMc2pp Xfb.XMc2np Xfb.XMc2nn Xfb.XMpsp Xfb.XMpsn Xfb.XMrpn Xfb.XMrpp
+    Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMprp Xfb.XMprn Xfb.XMprr}
+  {- Xota.XRfn1 Xota.XRfn2 Xota.XRfn3 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5
+    Xota.XRsp5 Xota.XRsp4 Xota.XRsp3 Xota.XRsp2 Xota.XRsp1 Xota.XRfp3 Xota.XRfp2 Xota.XRfp1
+    Xota.XRd1 Xota.XRd2 Xota.XRx1 Xota.XRx2 Xota.XRlag}
+  {- Xota.XMfn Xota.XMsn Xota.XMsp Xota.XMfp Xota.XMcdc Xota.XMcd Xota.XMcx}
+  {- Xota.XMncn Xota.XMncp}
+  {- Xota.XMpln Xota.XMpcn Xota.XMtail/2 Xota.XMtail/2 Xota.XMpcp Xota.XMplp Xota.XMct1 Xota.XMct2}
+  {- Xota.XMcin/2 Xota.XMcip/2 Xota.XMcip/2 Xota.XMcin/2}
+  {- dummy.in Xota.XMinp/4 Xota.XMinn/4 Xota.XMinn/4 Xota.XMinp/4
+    Xota.XMinp/4 Xota.XMinn/4 Xota.XMinn/4 Xota.XMinp/4 dummy.in
+    dummy.cm Xota.XMca1/2 Xota.XMca2/2 Xota.XMca2/2 Xota.XMca1/2
+    Xota.XMcb1/2 Xota.XMcb2/2 Xota.XMcb2/2 Xota.XMcb1/2 dummy.cm}
+  {mim dummy.c Xfb.XC1p1 Xfb.XC2p1 Xfb.XC2n1 Xfb.XC1n1 dummy.c}
+  {mim dummy.c Xfb.XC1n2 Xfb.XC2n2 Xfb.XC2p2 Xfb.XC1p2 dummy.c}
+  {mim dummy.c Xfb.XC1p3 Xfb.XC2p3 Xfb.XC2n3 Xfb.XC1n3 dummy.c}
+}
+
+# Ports in the schematic's order
+set ports {INP INN OTAP OTAN OUTP OUTN VCM PD IS CS RS SOFT VBP VBN VCASP VCASN IPR VDDA VSSA VDDD VSSD}
+
+# Track order in every channel, from the row up. The inputs sit at the bottom and the C2 switch
+# nodes at the top, with the supplies and outputs between, so c2p and c2n never run beside an input.
+set order {INP INN VSSA VDDA OUTP OUTN OTAP OTAN tail dn dp fn fp pn pp rfn rfp rsn rsp cmfb slow
+  cmx cmr ct1 ct2 rd rd1 rx rx1 VCM VBP VBN VCASP VCASN IPR prp prn isg isb csg csb rsg rsb sfg sfb
+  IS CS RS SOFT VDDD VSSD c2p c2n}
+
+# Pitches (um)
+set gap 2.0        ;# between devices: nwells of different nets stay 1.27 apart
+set exitpitch 0.7  ;# m3 exits, with their via pads
+set trackpitch 0.8
+set mimccov 20     ;# small top contact: the plate overlap that Magic counts twice is smaller
+
+# Drawing helpers, in um
+namespace path ::tcl::mathop
+proc g {v} {return [format %.3f [expr {round($v*200.0)/200.0}]]}
+proc rect {layer x1 y1 x2 y2} {
+  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  paint $layer
+}
+set vias {}
+proc via {kind x y} {lappend ::vias [list $kind $x $y]}
+proc paintvia {kind x y} {
+  switch $kind {
+    v1v {rect m1 [- $x .13] [- $y .16] [+ $x .13] [+ $y .16]; rect m2 [- $x .13] [- $y .16] [+ $x .13] [+ $y .16]
+         rect via1 [- $x .13] [- $y .13] [+ $x .13] [+ $y .13]}
+    v1h {rect m1 [- $x .16] [- $y .13] [+ $x .16] [+ $y .13]; rect m2 [- $x .16] [- $y .13] [+ $x .16] [+ $y .13]
+         rect via1 [- $x .13] [- $y .13] [+ $x .13] [+ $y .13]}
+    v2  {rect m2 [- $x .185] [- $y .14] [+ $x .185] [+ $y .14]; rect m3 [- $x .165] [- $y .165] [+ $x .165] [+ $y .165]
+         rect via2 [- $x .14] [- $y .14] [+ $x .14] [+ $y .14]}
+    v3  {rect m3 [- $x .19] [- $y .16] [+ $x .19] [+ $y .16]; rect m4 [- $x .165] [- $y .165] [+ $x .165] [+ $y .165]
+         rect via3 [- $x .16] [- $y .16] [+ $x .16] [+ $y .16]}
+    mc  {rect m1 [- $x .13] [- $y .85] [+ $x .13] [+ $y .85]; rect mcon [- $x .085] [- $y .65] [+ $x .085] [+ $y .65]}
+  }
+}
+
+# Terminals: net x y layer, where the exit starts (layer m3 or m4)
+set terms {}
+proc term {net x y layer} {lappend ::terms [list $net $x $y $layer]}
+
+# One MOS finger group with its gate, drain and source straps and body contact; exits at
+# x0 + 0.47, 1.17, 1.87, 2.57 for D, S, G, B. Returns its width.
+proc mos {name model w l nf nets x0 y0} {
+  lassign $nets nd ngt ns nb
+  set fw [expr {$w/$nf}]
+  box [g $x0]um [g $y0]um [g $x0]um [g $y0]um
+  magic::gencell sky130::sky130_fd_pr__$model $name w [g $fw] l $l nf $nf viagt 100
+  set p [expr {$l + 0.29}]
+  set pmos [string match p* $model]
+  set cb [expr {$pmos ? 0.83 : 0.785}]
+  set wb [expr {$nf*$p + 1.14}]
+  set hb [expr {$fw + ($pmos ? 1.66 : 1.57)}]
+  set gy [expr {$fw + ($pmos ? 1.15 : 1.06)}]
+  if {$nf == 1} {
+    set yd [expr {$cb + $fw/2.0}]; set ys $yd
+  } else {
+    set yd [expr {$cb + 0.25*$fw}]; set ys [expr {$cb + 0.75*$fw}]
+  }
+  set xd 0.47; set xs 1.17; set xg 1.87; set xb 2.57
+  # Drain on even columns, source on odd
+  set lastd 0; set lasts 1
+  for {set i 0} {$i <= $nf} {incr i} {
+    set cx [expr {0.57 + $i*$p}]
+    if {$i % 2 == 0} {via v1v [+ $x0 $cx] [+ $y0 $yd]; set lastd $cx} else {via v1v [+ $x0 $cx] [+ $y0 $ys]; set lasts $cx}
+  }
+  rect m2 [+ $x0 [- $xd .19]] [+ $y0 [- $yd .16]] [+ $x0 [+ $lastd .13]] [+ $y0 [+ $yd .16]]
+  set s1 [expr {min(0.57 + $p - 0.13, $xs - 0.19)}]
+  set s2 [expr {max($lasts + 0.13, $xs + 0.19)}]
+  rect m2 [+ $x0 $s1] [+ $y0 [- $ys .16]] [+ $x0 $s2] [+ $y0 [+ $ys .16]]
+  # Gate strap over the top poly contacts; the bottom ones are widened to the m1 minimum area
+  set pw [expr {max($l - 0.04, 0.29)}]
+  if {$pw < 0.37} {
+    for {set i 0} {$i < $nf} {incr i} {
+      set cx [expr {$x0 + 0.57 + ($i + 0.5)*$p}]
+      rect m1 [- $cx .185] [+ $y0 0.395] [+ $cx .185] [+ $y0 0.625]
+    }
+  }
+  set g1 [expr {min(0.57 + 0.5*$p - $pw/2.0, $xg - 0.16)}]
+  set g2 [expr {max(0.57 + ($nf - 0.5)*$p + $pw/2.0, $xg + 0.16)}]
+  rect m1 [+ $x0 $g1] [+ $y0 [- $gy .115]] [+ $x0 $g2] [+ $y0 [+ $gy .115]]
+  # Body: the guard ring's top side
+  rect m1 [+ $x0 0.025] [+ $y0 [- $hb .115]] [+ $x0 [expr {max($wb - 0.025, $xb + 0.16)}]] [+ $y0 [+ $hb .115]]
+  via v1h [+ $x0 $xg] [+ $y0 $gy]
+  via v1h [+ $x0 $xb] [+ $y0 $hb]
+  foreach {net xx yy} [list $nd $xd $yd $ns $xs $ys $ngt $xg $gy $nb $xb $hb] {
+    via v2 [+ $x0 $xx] [+ $y0 $yy]
+    term $net [+ $x0 $xx] [+ $y0 $yy] m3
+  }
+  return [list [expr {max($wb, $xb + 0.3)}] $hb]
+}
+
+# Poly resistor: exits at x0 + 0.85 (bottom end), 1.6 (top end), 2.3 (body)
+proc res {name model w l nets x0 y0} {
+  lassign $nets na nb nbody
+  box [g $x0]um [g $y0]um [g $x0]um [g $y0]um
+  if {$model eq "res_high_po_0p35"} {
+    # Long resistor as a snake of 40 segments; both ends at the bottom, on li
+    set nx 40
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l [expr {$l/$nx}] nx $nx snake 1 viagt 100
+    set wb [expr {1.13 + ($nx - 1)*0.83 + 0.35}]
+    set hb [expr {$l/$nx + 1.13}]
+    set xa 0.74; set ya 1.65
+    set xe [expr {0.74 + ($nx - 1)*0.83}]
+    via mc [+ $x0 $xa] [+ $y0 $ya]
+    via mc [+ $x0 $xe] [+ $y0 $ya]
+    via v1v [+ $x0 $xa] [+ $y0 $ya]
+    via v1v [+ $x0 $xe] [+ $y0 $ya]
+    set ends [list $na $xa $ya $nb $xe $ya]
+    set xbody 1.6
+  } else {
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l viagt 100
+    set wb 2.54
+    set hb [expr {$l + 5.29}]
+    set yt [expr {$l + 3.64}]
+    via v1v [+ $x0 0.85] [+ $y0 1.65]
+    via v1v [+ $x0 1.6] [+ $y0 $yt]
+    set ends [list $na 0.85 1.65 $nb 1.6 $yt]
+    set xbody 2.3
+  }
+  via v1h [+ $x0 $xbody] [+ $y0 $hb]
+  foreach {net xx yy} [concat $ends [list $nbody $xbody $hb]] {
+    via v2 [+ $x0 $xx] [+ $y0 $yy]
+    term $net [+ $x0 $xx] [+ $y0 $yy] m3
+  }
+  return [list $wb $hb]
+}
+
+# MIM unit: exits on met4 from the top plate and from the bottom plate's contact strip
+proc mim {name w l nets x0 y0} {
+  lassign $nets nt nbot
+  box [g $x0]um [g $y0]um [g $x0]um [g $y0]um
+  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l ccov $::mimccov
+  term $nt [+ $x0 [expr {$w/2.0 + 0.2}]] [+ $y0 [expr {$l + 0.005}]] m4
+  term $nbot [+ $x0 [expr {$w + 1.6}]] [+ $y0 [expr {$l + 0.34}]] m4
+  return [list [expr {$w + 1.86}] [expr {$l + 0.4}]]
+}
+
+# Draw
+load lerix_core
+snap internal
+set y 0.0
+set chans {}
+set xmax 0.0
+set count 0
+foreach row $rows {
+  set mode [lindex $row 0]
+  set ::terms {}
+  set x 0.0
+  set htop 0.0
+  foreach item [lrange $row 1 end] {
+    lassign [split $item /] key k
+    if {$k eq ""} {set k 1}
+    lassign $dev($key) model w l
+    set nets [lindex $dev($key) end]
+    set name [string map {. _} $key]_[incr count]
+    if {[string match cap_mim* $model]} {
+      lassign [mim $name $w $l $nets $x $y] dw dh
+    } elseif {[string match res_* $model]} {
+      lassign [res $name $model $w $l $nets $x $y] dw dh
+    } else {
+      set nf [lindex $dev($key) 3]
+      lassign [mos $name $model [expr {double($w)/$k}] $l [expr {$nf/$k}] $nets $x $y] dw dh
+    }
+    set x [expr {$x + $dw + $::gap}]
+    set htop [expr {max($htop, $dh)}]
+  }
+  set xmax [expr {max($xmax, $x)}]
+  if {$mode eq "isosub"} {
+    rect isosub -1.5 [- $y 1.5] [- $x 0.5] [expr {$y + $htop + 1.0}]
+  }
+  # Channel above the row
+  set nets {}
+  foreach t $::terms {if {[lsearch $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}}
+  set used {}
+  foreach n $order {if {[lsearch $nets $n] >= 0} {lappend used $n}}
+  foreach n $nets {if {[lsearch $used $n] < 0} {error "net $n is not in the track order"}}
+  # m3 keeps 1.34 um from a MIM plate
+  set ty [expr {$y + $htop + ($mode eq "mim" ? 2.0 : 1.2)}]
+  set tracks {}
+  foreach n $used {
+    dict set tracks $n $ty
+    set ty [expr {$ty + $trackpitch}]
+  }
+  lappend chans [list $tracks $::terms]
+  set y [expr {$ty + 1.5}]
+}
+
+# Exits from the devices to their tracks
+set span [dict create]
+foreach ch $chans {
+  lassign $ch tracks terms
+  foreach t $terms {
+    lassign $t net tx ty layer
+    set yt [dict get $tracks $net]
+    rect $layer [- $tx .15] [- $ty .15] [+ $tx .15] [+ $yt .15]
+    if {$layer eq "m4"} {
+      # m3 minimum area at the stack
+      rect m3 [- $tx .35] [- $yt .2] [+ $tx .35] [+ $yt .2]
+      via v3 $tx $yt
+    }
+    via v2 $tx $yt
+    dict lappend span "$yt $net" $tx
+  }
+}
+
+# Feedthroughs at the left: one m3 column for each net in more than one channel, and each port
+set count [dict create]
+foreach ch $chans {dict for {n yy} [lindex $ch 0] {dict incr count $n}}
+set feed {}
+foreach n $order {
+  if {([dict exists $count $n] && [dict get $count $n] > 1) || [lsearch $ports $n] >= 0} {lappend feed $n}
+}
+foreach n $ports {if {[lsearch $feed $n] < 0} {lappend feed $n}}
+set xf [expr {-2.0 - $exitpitch*[llength $feed]}]
+set fx [dict create]
+foreach n $feed {dict set fx $n $xf; set xf [expr {$xf + $exitpitch}]}
+
+# Tracks
+dict for {key xs} $span {
+  lassign $key yt net
+  set x1 [tcl::mathfunc::min {*}$xs]
+  set x2 [tcl::mathfunc::max {*}$xs]
+  if {[dict exists $fx $net]} {set x1 [dict get $fx $net]}
+  rect m2 [- $x1 .2] [- $yt .2] [+ $x2 .2] [+ $yt .2]
+}
+dict for {net xx} $fx {
+  set ys {}
+  foreach ch $chans {
+    set tracks [lindex $ch 0]
+    if {[dict exists $tracks $net]} {lappend ys [dict get $tracks $net]}
+  }
+  if {$ys eq ""} {set ys {0.0 2.0}}
+  set y1 [tcl::mathfunc::min {*}$ys]
+  set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 2.0)}]
+  rect m3 [- $xx .15] [- $y1 .15] [+ $xx .15] [+ $y2 .15]
+  foreach yy $ys {via v2 $xx $yy}
+  dict set fy $net [list $y1 $y2]
+}
+foreach v $vias {paintvia {*}$v}
+
+# Ports, labelled on the feedthroughs
+set index 0
+foreach n $ports {
+  set xx [dict get $fx $n]
+  lassign [dict get $fy $n] y1 y2
+  box [g [- $xx .15]]um [g $y2]um [g [+ $xx .15]]um [g [+ $y2 .15]]um
+  label $n c metal3
+  port make [incr index]
+}
+
+# Write
+select top cell
+puts "lerix_core: [format %.1f $xmax] um rows, [format %.1f $y] um high"
+set out build/gds/lerix_core.gds
+if {[info exists env(LERIX_GDS)]} {set out $env(LERIX_GDS)}
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt

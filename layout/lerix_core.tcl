@@ -1,6 +1,4 @@
-# Lerix preamplifier core (cells/lerix_core.spice), drawn from the kit's device generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lerix_core.tcl
-# Writes build/gds/lerix_core.gds (LERIX_GDS overrides the path).
+# Lerix preamplifier core from the kit's device generators (make layout)
 
 # Devices, keyed like the schematic's instances
 # MOS: model, total W, L, fingers, nets D G S B. Resistor: model, w, l, nets A B body.
@@ -373,7 +371,7 @@ foreach n $ports {
   port make [incr index]
 }
 
-# Write
+# Write build/gds/lerix_core.gds, or LERIX_GDS
 select top cell
 puts "lerix_core: [format %.1f $xmax] um rows, [format %.1f $y] um high"
 set out build/gds/lerix_core.gds

@@ -141,6 +141,8 @@ def correct(netlist, units):
     lines = netlist.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MimError("the netlist has no .subckt")
+    if "extracted by the project" in netlist or "Own extraction" in netlist:
+        raise MimError("the netlist is already an own extraction, not Magic's")
     devices = mim_devices(lines)
     if not devices:
         raise MimError("the netlist has no MIM unit")

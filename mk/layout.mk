@@ -4,7 +4,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/gds/lerix_core.gds
 CORE_LVS := build/layout/lerix_core.lvs.spice
-CORE_MAGIC_NET := build/extracted/lerix_core.spice
+CORE_MAGIC_NET := build/magic/lerix_core.spice
 CORE_PEX := build/pex/lerix_core.spice
 CORE_CELLS := cells/lerix_core.spice cells/lerix_ota.spice cells/lerix_feedback.spice
 
@@ -29,8 +29,9 @@ $(CORE_LVS): $(CORE_CELLS)
 	mkdir -p $(dir $@)
 	grep -hv '^C' $(CORE_CELLS) > $@
 
-$(CORE_MAGIC_NET): $(CORE_GDS) $(CORE_LVS)
-	$(SIGNOFF) extract signoff/lerix_core.toml lerix_core
+# Magic's own netlist: with the configuration's own extraction set empty, signoff extract writes it
+$(CORE_MAGIC_NET): $(CORE_GDS) $(CORE_LVS) signoff/lerix_core.toml
+	$(SIGNOFF) extract -D own= --to $(dir $@) --out build/magic/signoff signoff/lerix_core.toml lerix_core
 
 $(CORE_PEX): $(CORE_MAGIC_NET) $(CORE_GDS) lerix/mimfix.py
 	mkdir -p $(dir $@)

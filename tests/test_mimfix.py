@@ -134,3 +134,8 @@ def test_garbled_value_fails():
 def test_empty_netlist_fails():
     with pytest.raises(MimError, match="no .subckt"):
         correct("", UNITS)
+
+
+def test_own_extraction_refused():
+    with pytest.raises(MimError, match="already"):
+        correct(NETLIST.replace("* test", "* lerix_core, extracted by the project"), UNITS)

@@ -97,26 +97,27 @@ array set dev {
   dummy.c       {cap_mim_m3_1  6.92 6.92 {VSSA VSSA}}
 }
 
-# Rows, bottom to top; NAME/k is one of k equal finger groups of NAME
+# Rows, bottom to top; NAME/k is one of k equal finger groups of NAME. The input pair is a
+# common centroid over two rows (ABBA over BAAB), each CMFB pair ABBA beside it.
 set rows {
-  {isosub Xfb.XMi1p Xfb.XMi1n Xfb.XMi2p Xfb.XMi2n Xfb.XMc1p Xfb.XMc1n Xfb.XMc2p Xfb.XMc2n
-    Xfb.XMr1p Xfb.XMr1n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n}
-  {- Xfb.XMc2pn Xfb.XMc2pp Xfb.XMc2np Xfb.XMc2nn Xfb.XMpsp Xfb.XMpsn Xfb.XMrpn Xfb.XMrpp
-    Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMprp Xfb.XMprn Xfb.XMprr}
-  {- Xota.XRfn1 Xota.XRfn2 Xota.XRfn3 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5
+  {Xfb.XMi1p Xfb.XMi1n Xfb.XMi2p Xfb.XMi2n Xfb.XMc1p Xfb.XMc1n Xfb.XMc2p Xfb.XMc2n
+    Xfb.XMr1p Xfb.XMr1n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n
+    Xfb.XMc2pn Xfb.XMc2pp Xfb.XMc2np Xfb.XMc2nn Xfb.XMpsp Xfb.XMpsn}
+  {Xfb.XMrpn Xfb.XMrpp Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMprp Xfb.XMprn Xfb.XMprr}
+  {Xota.XRfn1 Xota.XRfn2 Xota.XRfn3 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5
     Xota.XRsp5 Xota.XRsp4 Xota.XRsp3 Xota.XRsp2 Xota.XRsp1 Xota.XRfp3 Xota.XRfp2 Xota.XRfp1
     Xota.XRd1 Xota.XRd2 Xota.XRx1 Xota.XRx2 Xota.XRlag}
-  {- Xota.XMfn Xota.XMsn Xota.XMsp Xota.XMfp Xota.XMcdc Xota.XMcd Xota.XMcx}
-  {- Xota.XMncn Xota.XMncp}
-  {- Xota.XMpln Xota.XMpcn Xota.XMtail/2 Xota.XMtail/2 Xota.XMpcp Xota.XMplp Xota.XMct1 Xota.XMct2}
-  {- Xota.XMcin/2 Xota.XMcip/2 Xota.XMcip/2 Xota.XMcin/2}
-  {- dummy.in Xota.XMinp/4 Xota.XMinn/4 Xota.XMinn/4 Xota.XMinp/4
-    Xota.XMinp/4 Xota.XMinn/4 Xota.XMinn/4 Xota.XMinp/4 dummy.in
-    dummy.cm Xota.XMca1/2 Xota.XMca2/2 Xota.XMca2/2 Xota.XMca1/2
-    Xota.XMcb1/2 Xota.XMcb2/2 Xota.XMcb2/2 Xota.XMcb1/2 dummy.cm}
-  {mim dummy.c Xfb.XC1p1 Xfb.XC2p1 Xfb.XC2n1 Xfb.XC1n1 dummy.c}
-  {mim dummy.c Xfb.XC1n2 Xfb.XC2n2 Xfb.XC2p2 Xfb.XC1p2 dummy.c}
-  {mim dummy.c Xfb.XC1p3 Xfb.XC2p3 Xfb.XC2n3 Xfb.XC1n3 dummy.c}
+  {Xota.XMfn Xota.XMsn Xota.XMsp Xota.XMfp Xota.XMcdc Xota.XMcd Xota.XMcx}
+  {Xota.XMncn Xota.XMncp}
+  {Xota.XMpln Xota.XMpcn Xota.XMtail/2 Xota.XMtail/2 Xota.XMpcp Xota.XMplp Xota.XMct1 Xota.XMct2}
+  {Xota.XMcin/4 Xota.XMcip/4 Xota.XMcip/4 Xota.XMcin/4}
+  {Xota.XMcip/4 Xota.XMcin/4 Xota.XMcin/4 Xota.XMcip/4}
+  {dummy.cm Xota.XMca1/2 Xota.XMca2/2 Xota.XMca2/2 Xota.XMca1/2 dummy.cm
+    dummy.in Xota.XMinp/4 Xota.XMinn/4 Xota.XMinn/4 Xota.XMinp/4 dummy.in}
+  {dummy.cm Xota.XMcb1/2 Xota.XMcb2/2 Xota.XMcb2/2 Xota.XMcb1/2 dummy.cm
+    dummy.in Xota.XMinn/4 Xota.XMinp/4 Xota.XMinp/4 Xota.XMinn/4 dummy.in}
+  {dummy.c Xfb.XC1p1 Xfb.XC2n1 Xfb.XC1n1 Xfb.XC2p1 Xfb.XC1p2 Xfb.XC2n2 dummy.c}
+  {dummy.c Xfb.XC1n2 Xfb.XC2p2 Xfb.XC1p3 Xfb.XC2n3 Xfb.XC1n3 Xfb.XC2p3 dummy.c}
 }
 
 # Ports in the schematic's order
@@ -131,7 +132,7 @@ set order {INP INN VSSA VDDA OUTP OUTN OTAP OTAN tail dn dp fn fp pn pp rfn rfp 
 # Pitches (um)
 set gap 2.0        ;# between devices: nwells of different nets stay 1.27 apart
 set exitpitch 0.7  ;# m3 exits, with their via pads
-set trackpitch 0.8
+set trackpitch 0.7
 set mimccov 20     ;# small top contact: the plate overlap that Magic counts twice is smaller
 
 # Drawing helpers, in um
@@ -266,31 +267,35 @@ set chans {}
 set xmax 0.0
 set count 0
 foreach row $rows {
-  set mode [lindex $row 0]
   set ::terms {}
   set x 0.0
   set htop 0.0
-  foreach item [lrange $row 1 end] {
+  set mim 0
+  set iso 0
+  foreach item $row {
     lassign [split $item /] key k
     if {$k eq ""} {set k 1}
     lassign $dev($key) model w l
     set nets [lindex $dev($key) end]
     set name [string map {. _} $key]_[incr count]
+    # The digital drivers sit on their own substrate (VSSD), cut from VSSA's by isosub
+    set body [lindex $nets end]
+    set driver [expr {$body eq "VSSD" || $body eq "VDDD"}]
+    if {$driver != $iso} {set x [expr {$x + $::gap}]; set iso $driver}
     if {[string match cap_mim* $model]} {
       lassign [mim $name $w $l $nets $x $y] dw dh
+      set mim 1
     } elseif {[string match res_* $model]} {
       lassign [res $name $model $w $l $nets $x $y] dw dh
     } else {
       set nf [lindex $dev($key) 3]
       lassign [mos $name $model [expr {double($w)/$k}] $l [expr {$nf/$k}] $nets $x $y] dw dh
     }
+    if {$driver} {rect isosub [- $x 1.0] [- $y 1.5] [expr {$x + $dw + 1.0}] [expr {$y + $dh + 1.0}]}
     set x [expr {$x + $dw + $::gap}]
     set htop [expr {max($htop, $dh)}]
   }
   set xmax [expr {max($xmax, $x)}]
-  if {$mode eq "isosub"} {
-    rect isosub -1.5 [- $y 1.5] [- $x 0.5] [expr {$y + $htop + 1.0}]
-  }
   # Channel above the row
   set nets {}
   foreach t $::terms {if {[lsearch $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}}
@@ -298,7 +303,7 @@ foreach row $rows {
   foreach n $order {if {[lsearch $nets $n] >= 0} {lappend used $n}}
   foreach n $nets {if {[lsearch $used $n] < 0} {error "net $n is not in the track order"}}
   # m3 keeps 1.34 um from a MIM plate
-  set ty [expr {$y + $htop + ($mode eq "mim" ? 2.0 : 1.2)}]
+  set ty [expr {$y + $htop + ($mim ? 2.0 : 1.2)}]
   set tracks {}
   foreach n $used {
     dict set tracks $n $ty

@@ -36,3 +36,8 @@ $(CORE_MAGIC_NET): $(CORE_GDS) $(CORE_LVS) signoff/lerix_core.toml
 $(CORE_PEX): $(CORE_MAGIC_NET) $(CORE_GDS) lerix/mimfix.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m lerix.mimfix --gds $(CORE_GDS) --netlist $(CORE_MAGIC_NET) --out $@
+
+# The committed picture of the layout, remade by hand after a layout change
+.PHONY: layout-picture
+layout-picture: $(CORE_GDS)
+	$(PYTHON) layout/picture.py --gds $(CORE_GDS) --out doc/lerix_core.png --width 600

@@ -22,7 +22,7 @@ lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR WL[31:0
 ## Results
 
 Every figure below comes from `signoff run signoff/lerix.toml`, the run that CI makes, and every
-one is from the schematic: no block is drawn yet, so nothing is extracted. Worst is the worst value
+one is from the schematic: lerix.toml does not list the drawn core yet, so nothing there is extracted. Worst is the worst value
 over the row's corners (and mismatch samples where it has them); a missed or unmeasured row stands
 in `signoff/pending` with its reason. The last verdict was SIGNOFF OPEN.
 
@@ -57,6 +57,32 @@ The wake mismatch row misses in one of its ten samples: sample 9 takes 4.17 us, 
 mismatch its output common mode settles more than 5 mV from VCM; the other nine settle in 1.28 to
 1.67 us. The high-range row is the project's own (a design-review case), not one of the specification's.
 
+## Drawn core
+
+lerix_core (the OTA with its CMFB, C1, C2, the pseudo-resistors and the reset switches) is drawn by
+layout/lerix_core.tcl from the kit's Magic generators and signed off by
+`signoff run signoff/lerix_core.toml`, which ends SIGNOFF PASS. The figures below come from that
+run, all on the extracted core.
+
+| Item | Figure |
+|---|---|
+| Size | 161.6 x 234.0 um, lerix_core.area_um2 37822 |
+| DRC | clean in the kit's KLayout deck and in Magic |
+| LVS | 88 devices and 21 ports match |
+| MIM plate term removed (own extraction) | 20.975 fF, 1.748 fF in each of 12 units |
+| Wiring capacitance kept | 3716.8 fF of the 3737.7 fF in Magic's netlist |
+| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 35.9 ns at tt, 43.0 ns at ss_cold, 34.2 ns at ff_hot |
+| Planted fault layout_c1_swap (a C1 unit on the wrong output) | caught by LVS |
+
+![lerix_core](doc/lerix_core.png)
+
+The extracted netlist that every figure uses is the project's own: Magic's capacitance-only
+extraction less the capacitor that Magic adds between the two plates of each MIM unit, which the
+device model already holds (doc/notes/mim-extraction.md). C1 is not resized for it. LVS compares
+the layout with the core's schematics less their estimated wire loads (doc/notes/core-layout.md).
+signoff/lerix.toml still simulates the schematic core; the results above it do not yet come from
+the drawn core.
+
 ## Set-up
 
 Two commands do all the set-up and checking:
@@ -86,7 +112,10 @@ Python 3.11 with numpy, scipy, pytest and matplotlib.
 | `make wake` | wake bench at every corner |
 | `make enc CD=10p` | the noise estimate at 27 and 85 C, with the strip capacitance given |
 | `make reset-noise` | the recorded run of 20 seeded transient-noise resets (doc/notes/reset-noise.md); not part of CI |
-| `make layout`, `make pex`, `make model`, `make logic`, `make flow` | not built yet; each fails and names `signoff/pending` |
+| `make layout` | build/gds/lerix_core.gds from layout/lerix_core.tcl (Magic, about 4 s), and the LVS schematic |
+| `make pex` | the core's own extraction, build/pex/lerix_core.spice: Magic's netlist less the MIM plate term (about 5 s) |
+| `make layout-picture` | doc/lerix_core.png from the built GDS |
+| `make model`, `make logic`, `make flow` | not built yet; each fails and names `signoff/pending` |
 
 ## Repository
 
@@ -95,7 +124,8 @@ Python 3.11 with numpy, scipy, pytest and matplotlib.
 | `cells/` | one hand-written SPICE subcircuit a block: lerix_ota, lerix_feedback, lerix_core, lerix_cell, lerix_pipeline, lerix_latch, lerix_bias, lerix_channel |
 | `rtl/` | lerix_ctrl.sv, the controller |
 | `benches/` | plain ngspice decks, the d_cosim wrapper, and the two Python benches (enc, channel post-processing) |
-| `lerix/` | Python measurement and noise code |
-| `signoff/` | lerix.toml, the locked limits, and the pending list |
+| `layout/` | lerix_core.tcl, the Magic script that draws the core, and picture.py for its PNG |
+| `lerix/` | Python measurement and noise code, and mimfix.py, the core's own extraction |
+| `signoff/` | lerix.toml, lerix_core.toml (the drawn core), the locked limits, and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, the controller testbench in `tests/logic/` |
 | `doc/` | design_review.rst and the design notes in `doc/notes/` |

@@ -22,9 +22,9 @@ lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR WL[31:0
 ## Results
 
 Every figure below comes from `signoff run signoff/lerix.toml`, the run that CI makes, and every
-one is from the schematic: lerix.toml does not list the drawn core yet, so nothing there is extracted. Worst is the worst value
-over the row's corners (and mismatch samples where it has them); a missed or unmeasured row stands
-in `signoff/pending` with its reason. The last verdict was SIGNOFF OPEN.
+one is from the schematic: lerix.toml does not list the drawn core yet, so nothing there is
+extracted. Worst is the worst value over the row's corners (and mismatch samples where it has
+them); a missed or unmeasured row stands in `signoff/pending` with its reason. The last verdict was SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|

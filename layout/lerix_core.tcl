@@ -98,7 +98,8 @@ array set dev {
 }
 
 # Rows, bottom to top; NAME/k is one of k equal finger groups of NAME. The input pair is a
-# common centroid over two rows (ABBA over BAAB), each CMFB pair ABBA beside it.
+# common centroid over two rows (ABBA over BAAB) inside a VSSA guard ring, between ( and ),
+# and each CMFB pair is ABBA beside it.
 set rows {
   {Xfb.XMi1p Xfb.XMi1n Xfb.XMi2p Xfb.XMi2n Xfb.XMc1p Xfb.XMc1n Xfb.XMc2p Xfb.XMc2n
     Xfb.XMr1p Xfb.XMr1n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n
@@ -113,9 +114,9 @@ set rows {
   {Xota.XMcin/4 Xota.XMcip/4 Xota.XMcip/4 Xota.XMcin/4}
   {Xota.XMcip/4 Xota.XMcin/4 Xota.XMcin/4 Xota.XMcip/4}
   {dummy.cm Xota.XMca1/2 Xota.XMca2/2 Xota.XMca2/2 Xota.XMca1/2 dummy.cm
-    dummy.in Xota.XMinp/4 Xota.XMinn/4 Xota.XMinn/4 Xota.XMinp/4 dummy.in}
+    ( dummy.in Xota.XMinp/4 Xota.XMinn/4 Xota.XMinn/4 Xota.XMinp/4 dummy.in}
   {dummy.cm Xota.XMcb1/2 Xota.XMcb2/2 Xota.XMcb2/2 Xota.XMcb1/2 dummy.cm
-    dummy.in Xota.XMinn/4 Xota.XMinp/4 Xota.XMinp/4 Xota.XMinn/4 dummy.in}
+    ( dummy.in Xota.XMinn/4 Xota.XMinp/4 Xota.XMinp/4 Xota.XMinn/4 dummy.in )}
   {dummy.c Xfb.XC1p1 Xfb.XC2n1 Xfb.XC1n1 Xfb.XC2p1 Xfb.XC1p2 Xfb.XC2n2 dummy.c}
   {dummy.c Xfb.XC1n2 Xfb.XC2p2 Xfb.XC1p3 Xfb.XC2n3 Xfb.XC1n3 Xfb.XC2p3 dummy.c}
 }
@@ -259,6 +260,21 @@ proc mim {name w l nets x0 y0} {
   return [list [expr {$w + 1.86}] [expr {$l + 0.4}]]
 }
 
+# VSSA guard ring of p-tap on its centre line, tied on its left side to a VSSA exit at height yc
+proc guardring {x1 y1 x2 y2 yc} {
+  foreach {a b c d} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+    rect psubdiff [- $a .205] [- $b .205] [+ $c .205] [+ $d .205]
+    rect li [- $a .165] [- $b .165] [+ $c .165] [+ $d .165]
+  }
+  foreach {a b c d} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+    rect psc [- $a .085] [- $b .085] [+ $c .085] [+ $d .085]
+  }
+  via mc $x1 $yc
+  via v1v $x1 $yc
+  via v2 $x1 $yc
+  term VSSA $x1 $yc m3
+}
+
 # Draw
 load lerix_core
 snap internal
@@ -273,6 +289,9 @@ foreach row $rows {
   set mim 0
   set iso 0
   foreach item $row {
+    # ( and ) bound the devices that the guard ring encloses
+    if {$item eq "("} {lappend ringx [- $x 1.0]; if {![info exists ringy]} {set ringy [- $y 1.0]}; continue}
+    if {$item eq ")"} {lappend ringx [- $x [- $::gap 1.0]]; set ringtop 1; continue}
     lassign [split $item /] key k
     if {$k eq ""} {set k 1}
     lassign $dev($key) model w l
@@ -296,6 +315,10 @@ foreach row $rows {
     set htop [expr {max($htop, $dh)}]
   }
   set xmax [expr {max($xmax, $x)}]
+  if {[info exists ringtop]} {
+    guardring [tcl::mathfunc::min {*}$ringx] $ringy [tcl::mathfunc::max {*}$ringx] [expr {$y + $htop + 0.7}] [+ $y 2.0]
+    unset ringtop
+  }
   # Channel above the row
   set nets {}
   foreach t $::terms {if {[lsearch $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}}

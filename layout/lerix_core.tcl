@@ -99,7 +99,7 @@ array set dev {
 
 # Rows, bottom to top; NAME/k is one of k equal finger groups of NAME. The input pair is a
 # common centroid over two rows (ABBA over BAAB) inside a VSSA guard ring, between ( and ),
-# and each CMFB pair is ABBA beside it.
+# and the two CMFB pairs are a common centroid beside it.
 set rows {
   {Xfb.XMi1p Xfb.XMi1n Xfb.XMi2p Xfb.XMi2n Xfb.XMc1p Xfb.XMc1n Xfb.XMc2p Xfb.XMc2n
     Xfb.XMr1p Xfb.XMr1n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n
@@ -113,9 +113,9 @@ set rows {
   {Xota.XMpln Xota.XMpcn Xota.XMtail/2 Xota.XMtail/2 Xota.XMpcp Xota.XMplp Xota.XMct1 Xota.XMct2}
   {Xota.XMcin/4 Xota.XMcip/4 Xota.XMcip/4 Xota.XMcin/4}
   {Xota.XMcip/4 Xota.XMcin/4 Xota.XMcin/4 Xota.XMcip/4}
-  {dummy.cm Xota.XMca1/2 Xota.XMca2/2 Xota.XMca2/2 Xota.XMca1/2 dummy.cm
+  {dummy.cm Xota.XMca1/2 Xota.XMca2/2 Xota.XMcb2/2 Xota.XMcb1/2 dummy.cm
     ( dummy.in Xota.XMinp/4 Xota.XMinn/4 Xota.XMinn/4 Xota.XMinp/4 dummy.in}
-  {dummy.cm Xota.XMcb1/2 Xota.XMcb2/2 Xota.XMcb2/2 Xota.XMcb1/2 dummy.cm
+  {dummy.cm Xota.XMcb1/2 Xota.XMcb2/2 Xota.XMca2/2 Xota.XMca1/2 dummy.cm
     ( dummy.in Xota.XMinn/4 Xota.XMinp/4 Xota.XMinp/4 Xota.XMinn/4 dummy.in )}
   {dummy.c Xfb.XC1p1 Xfb.XC2n1 Xfb.XC1n1 Xfb.XC2p1 Xfb.XC1p2 Xfb.XC2n2 dummy.c}
   {dummy.c Xfb.XC1n2 Xfb.XC2p2 Xfb.XC1p3 Xfb.XC2n3 Xfb.XC1n3 Xfb.XC2p3 dummy.c}
@@ -124,11 +124,15 @@ set rows {
 # Ports in the schematic's order
 set ports {INP INN OTAP OTAN OUTP OUTN VCM PD IS CS RS SOFT VBP VBN VCASP VCASN IPR VDDA VSSA VDDD VSSD}
 
-# Track order in every channel, from the row up. The inputs sit at the bottom and the C2 switch
-# nodes at the top, with the supplies and outputs between, so c2p and c2n never run beside an input.
-set order {INP INN VSSA VDDA OUTP OUTN OTAP OTAN tail dn dp fn fp pn pp rfn rfp rsn rsp cmfb slow
-  cmx cmr ct1 ct2 rd rd1 rx rx1 VCM VBP VBN VCASP VCASN IPR prp prn isg isb csg csb rsg rsb sfg sfb
-  IS CS RS SOFT VDDD VSSD c2p c2n}
+# Track order in every channel, from the row up. The pairs mirror about INP and INN, so each net
+# of a pair sees its partner's neighbours, and VDDA and VSSA shield the inputs from the outputs.
+# c2p and c2n run furthest from the inputs: their coupling to an input adds to C1.
+set order {IS CS RS SOFT isg isb csg csb rsg rsb sfg sfb cmx cmr slow rd rd1 rx rx1 tail cmfb VBP
+  VCM VCASP VDDD
+  c2p prp ct1 rsp rfp pp fp dp OTAP OUTP VDDA INP INN VSSA OUTN OTAN dn fn pn rfn rsn ct2 prn c2n
+  VSSD VCASN IPR VBN}
+set mirror {INP INN OUTP OUTN OTAP OTAN dp dn fp fn pp pn rfp rfn rsp rsn ct1 ct2 prp prn c2p c2n}
+set shields {VDDA VSSA}
 
 # Pitches (um)
 set gap 2.0        ;# between devices: nwells of different nets stay 1.27 apart
@@ -164,7 +168,7 @@ set terms {}
 proc term {net x y layer} {lappend ::terms [list $net $x $y $layer]}
 
 # One MOS finger group with its gate, drain and source straps and body contact; exits at
-# x0 + 0.47, 1.17, 1.87, 2.57 for D, S, G, B. Returns its width.
+# x0 + 0.47, 1.17, 1.87, 2.57 for D, B, S, G. Returns its width.
 proc mos {name model w l nf nets x0 y0} {
   lassign $nets nd ngt ns nb
   set fw [expr {$w/$nf}]
@@ -181,7 +185,8 @@ proc mos {name model w l nf nets x0 y0} {
   } else {
     set yd [expr {$cb + 0.25*$fw}]; set ys [expr {$cb + 0.75*$fw}]
   }
-  set xd 0.47; set xs 1.17; set xg 1.87; set xb 2.57
+  # The body exit runs between drain and source as a shield
+  set xd 0.47; set xb 1.17; set xs 1.87; set xg 2.57
   # Drain on even columns, source on odd
   set lastd 0; set lasts 1
   for {set i 0} {$i <= $nf} {incr i} {
@@ -322,6 +327,12 @@ foreach row $rows {
   # Channel above the row
   set nets {}
   foreach t $::terms {if {[lsearch $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}}
+  # A channel with a signal of C1 carries both shields
+  foreach n {INP INN OUTP OUTN} {
+    if {[lsearch $nets $n] >= 0} {
+      foreach sh $shields {if {[lsearch $nets $sh] < 0} {lappend nets $sh}}
+    }
+  }
   set used {}
   foreach n $order {if {[lsearch $nets $n] >= 0} {lappend used $n}}
   foreach n $nets {if {[lsearch $used $n] < 0} {error "net $n is not in the track order"}}
@@ -332,14 +343,16 @@ foreach row $rows {
     dict set tracks $n $ty
     set ty [expr {$ty + $trackpitch}]
   }
-  lappend chans [list $tracks $::terms]
+  lappend chans [list $tracks $::terms $x]
   set y [expr {$ty + 1.5}]
 }
 
 # Exits from the devices to their tracks
 set span [dict create]
 foreach ch $chans {
-  lassign $ch tracks terms
+  lassign $ch tracks terms xend
+  # Shields run the width of the channel
+  foreach sh $shields {if {[dict exists $tracks $sh]} {dict lappend span "[dict get $tracks $sh] $sh" 0.0 [- $xend $gap]}}
   foreach t $terms {
     lassign $t net tx ty layer
     set yt [dict get $tracks $net]
@@ -366,7 +379,19 @@ set xf [expr {-2.0 - $exitpitch*[llength $feed]}]
 set fx [dict create]
 foreach n $feed {dict set fx $n $xf; set xf [expr {$xf + $exitpitch}]}
 
-# Tracks
+# Tracks; the two nets of a pair run equally far in each channel
+foreach {a b} $mirror {
+  foreach ch $chans {
+    set tracks [lindex $ch 0]
+    if {[dict exists $tracks $a] && [dict exists $tracks $b]} {
+      set ka "[dict get $tracks $a] $a"
+      set kb "[dict get $tracks $b] $b"
+      set both [concat [dict get $span $ka] [dict get $span $kb]]
+      dict set span $ka $both
+      dict set span $kb $both
+    }
+  }
+}
 dict for {key xs} $span {
   lassign $key yt net
   set x1 [tcl::mathfunc::min {*}$xs]

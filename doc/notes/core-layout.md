@@ -4,23 +4,27 @@
 is one line of a size table keyed by the schematic's instance names (Xota.XMinp, Xfb.XC1p1), with
 its nets, and the rows list places the table's entries from the bottom up. A device split into k
 finger groups is written NAME/k. The input pair is a common centroid of four groups a side over two
-rows (ABBA over BAAB) with a dummy at each row end, and each CMFB pair is ABBA with dummies beside
-it. C1 and C2 are two rows of six interleaved units with a dummy unit at each end. The drivers on
-VDDD and VSSD sit on a substrate cut from VSSA's by isosub (81/53), since the two grounds would
-otherwise be one node through the substrate.
+rows (ABBA over BAAB) with a dummy at each row end and a VSSA guard ring around both rows. The two
+CMFB pairs beside it are a common centroid over the same two rows, with dummies. C1 and C2 are two
+rows of six interleaved units with a dummy unit at each end, drawn at the generator's smallest
+contact coverage (doc/notes/mim-extraction.md). The drivers on VDDD and VSSD sit on a substrate cut
+from VSSA's by isosub (81/53), since the two grounds would otherwise be one node through the
+substrate.
 
 Routing is explicit and follows one pattern. Each device's fingers are strapped (gate on met1,
 drain and source on met2), and each terminal leaves on a met3 column to its net's met2 track in a
-channel above the row. A net that is in several channels, and every port, has a met3 column at the
-left that joins its tracks, and the ports are labelled there. Tracks run in one order in every
-channel, with the inputs at the bottom and c2p and c2n at the top, so the C2 switch nodes never run
-beside an input. INP and INN, and OUTP and OUTN, run as neighbouring tracks and columns.
+channel above the row, in the order drain, body, source, gate, so that the body column shields the
+drain from the source. A net that is in several channels, and every port, has a met3 column at the
+left that joins its tracks, and the ports are labelled there. The tracks and columns run in one
+order that mirrors about INP and INN (INP INN, then VDDA and VSSA, then OUTP and OUTN, and so on
+outwards), every channel with a signal of C1 carries both supplies as shields, and the two tracks of
+a pair run equally far. c2p and c2n are the outermost pair, furthest from the inputs.
 
 A change of size is an edit of the table. A new device (the PD clamp from each output to VCM, a
 new CMFB device or PR replica) is one table line and its name in a row, with its nets as the
-schematic gives them. The script assumes the devices of cells/ as they stand: no PD clamp, the CMFB
-of lerix_ota.spice (XMct1/2, XMca1/2, XMcb1/2, XMcdc, XMcd, XMcx, the lag resistor) and one PR
-replica, XMprr.
+schematic gives them, and a new net needs a place in the track order. The script assumes the
+devices of cells/ as they stand: no PD clamp, the CMFB of lerix_ota.spice (XMct1/2, XMca1/2,
+XMcb1/2, XMcdc, XMcd, XMcx, the lag resistor XRlag) and one PR replica, XMprr.
 
 **LVS schematic.** The schematics still carry their estimated wire loads (Cwip, Cwin, Cwop, Cwon in
 lerix_core.spice, Cprg in lerix_feedback.spice), which LVS refuses as ideal elements. `make layout`

@@ -45,7 +45,7 @@ twice (a C2 pair was left with 2.05 fF against a 5.24 fF term, which the script 
 therefore runs `signoff extract -D own=` into build/magic, and lerix/mimfix.py refuses a netlist
 that is already an own extraction.
 
-**Figures** (`signoff run signoff/lerix_core.toml`). 161.6 x 234.0 um, lerix_core.area_um2 37822.
+**Figures** (`signoff run signoff/lerix_core.toml`). 161.7 x 239.6 um, lerix_core.area_um2 38731.
 DRC clean in the KLayout deck and in Magic, LVS 88 devices and 21 ports matched. The first cut,
 with the input pair in one row, was 60032 um2. doc/lerix_core.png is made by layout/picture.py from
 build/gds/lerix_core.gds (`make layout-picture`).

@@ -125,14 +125,17 @@ set rows {
 set ports {INP INN OTAP OTAN OUTP OUTN VCM PD IS CS RS SOFT VBP VBN VCASP VCASN IPR VDDA VSSA VDDD VSSD}
 
 # Track order in every channel, from the row up. The pairs mirror about INP and INN, so each net
-# of a pair sees its partner's neighbours, and VDDA and VSSA shield the inputs from the outputs.
-# c2p and c2n run furthest from the inputs: their coupling to an input adds to C1.
+# of a pair sees its partner's neighbours. prn and prp, which sit at the inputs while writing, run
+# beside them; VDDA and VSSA shield the inputs from the outputs; c2p and c2n, which follow the
+# outputs while C2 is out, run beside the outputs, away from the inputs.
 set order {IS CS RS SOFT isg isb csg csb rsg rsb sfg sfb cmx cmr slow rd rd1 rx rx1 tail cmfb VBP
   VCM VCASP VDDD
-  c2p prp ct1 rsp rfp pp fp dp OTAP OUTP VDDA INP INN VSSA OUTN OTAN dn fn pn rfn rsn ct2 prn c2n
+  ct1 rsp rfp pp fp dp OTAP c2p OUTP VDDA prn INP INN prp VSSA OUTN c2n OTAN dn fn pn rfn rsn ct2
   VSSD VCASN IPR VBN}
 set mirror {INP INN OUTP OUTN OTAP OTAN dp dn fp fn pp pn rfp rfn rsp rsn ct1 ct2 prp prn c2p c2n}
 set shields {VDDA VSSA}
+# c2p and c2n keep an empty track to either side: in high range they sit at the inputs
+set spaced {c2p c2n}
 
 # Pitches (um)
 set gap 2.0        ;# between devices: nwells of different nets stay 1.27 apart
@@ -340,8 +343,10 @@ foreach row $rows {
   set ty [expr {$y + $htop + ($mim ? 2.0 : 1.2)}]
   set tracks {}
   foreach n $used {
+    set pad [expr {[lsearch $spaced $n] >= 0 ? 1 : 0}]
+    set ty [expr {$ty + $pad*$trackpitch}]
     dict set tracks $n $ty
-    set ty [expr {$ty + $trackpitch}]
+    set ty [expr {$ty + (1 + $pad)*$trackpitch}]
   }
   lappend chans [list $tracks $::terms $x]
   set y [expr {$ty + 1.5}]
@@ -375,9 +380,14 @@ foreach n $order {
   if {([dict exists $count $n] && [dict get $count $n] > 1) || [lsearch $ports $n] >= 0} {lappend feed $n}
 }
 foreach n $ports {if {[lsearch $feed $n] < 0} {lappend feed $n}}
-set xf [expr {-2.0 - $exitpitch*[llength $feed]}]
+set xf [expr {-2.0 - $exitpitch*([llength $feed] + 2*[llength $spaced])}]
 set fx [dict create]
-foreach n $feed {dict set fx $n $xf; set xf [expr {$xf + $exitpitch}]}
+foreach n $feed {
+  set pad [expr {[lsearch $spaced $n] >= 0 ? 1 : 0}]
+  set xf [expr {$xf + $pad*$exitpitch}]
+  dict set fx $n $xf
+  set xf [expr {$xf + (1 + $pad)*$exitpitch}]
+}
 
 # Tracks; the two nets of a pair run equally far in each channel
 foreach {a b} $mirror {

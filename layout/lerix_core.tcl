@@ -127,11 +127,12 @@ set ports {INP INN OTAP OTAN OUTP OUTN VCM PD IS CS RS SOFT VBP VBN VCASP VCASN 
 # Track order in every channel, from the row up. The pairs mirror about INP and INN, so each net
 # of a pair sees its partner's neighbours. prn and prp, which sit at the inputs while writing, run
 # beside them; VDDA and VSSA shield the inputs from the outputs; c2p and c2n, which follow the
-# outputs while C2 is out, run beside the outputs, away from the inputs.
+# outputs while C2 is out, run beside the outputs, away from the inputs. IPR, the pseudo-resistors'
+# gate, has no partner and runs between the inputs, where it sees both halves alike.
 set order {IS CS RS SOFT isg isb csg csb rsg rsb sfg sfb cmx cmr slow rd rd1 rx rx1 tail cmfb VBP
   VCM VCASP VDDD
-  ct1 rsp rfp pp fp dp OTAP c2p OUTP VDDA prn INP INN prp VSSA OUTN c2n OTAN dn fn pn rfn rsn ct2
-  VSSD VCASN IPR VBN}
+  ct1 rsp rfp pp fp dp OTAP c2p OUTP VDDA prn INP IPR INN prp VSSA OUTN c2n OTAN dn fn pn rfn rsn ct2
+  VSSD VCASN VBN}
 set mirror {INP INN OUTP OUTN OTAP OTAN dp dn fp fn pp pn rfp rfn rsp rsn ct1 ct2 prp prn c2p c2n}
 set shields {VDDA VSSA}
 # c2p and c2n keep an empty track to either side: in high range they sit at the inputs

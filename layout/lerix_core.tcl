@@ -103,7 +103,7 @@ array set dev {
 set rows {
   {Xfb.XMi1p Xfb.XMi1n Xfb.XMi2p Xfb.XMi2n Xfb.XMc1p Xfb.XMc1n Xfb.XMc2p Xfb.XMc2n
     Xfb.XMr1p Xfb.XMr1n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n
-    Xfb.XMc2pn Xfb.XMc2pp Xfb.XMc2np Xfb.XMc2nn Xfb.XMpsp Xfb.XMpsn}
+    Xfb.XMc2pn Xfb.XMpsp Xfb.XMc2nn Xfb.XMpsn Xfb.XMc2pp Xfb.XMc2np}
   {Xfb.XMrpn Xfb.XMrpp Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMprp Xfb.XMprn Xfb.XMprr}
   {Xota.XRfn1 Xota.XRfn2 Xota.XRfn3 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5
     Xota.XRsp5 Xota.XRsp4 Xota.XRsp3 Xota.XRsp2 Xota.XRsp1 Xota.XRfp3 Xota.XRfp2 Xota.XRfp1

@@ -66,12 +66,12 @@ run, all on the extracted core.
 
 | Item | Figure |
 |---|---|
-| Size | 161.7 x 239.6 um, lerix_core.area_um2 38731 |
+| Size | 164.5 x 247.3 um, lerix_core.area_um2 40668 |
 | DRC | clean in the kit's KLayout deck and in Magic |
 | LVS | 88 devices and 21 ports match |
 | MIM plate term removed (own extraction) | 20.975 fF, 1.748 fF in each of 12 units |
-| Wiring capacitance kept | 3799.5 fF of the 3820.5 fF in Magic's netlist |
-| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 32.9 ns at tt, 40.1 ns at ss_cold, 31.0 ns at ff_hot |
+| Wiring capacitance kept | 3782.6 fF of the 3803.6 fF in Magic's netlist |
+| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 34.0 ns at tt, 41.2 ns at ss_cold, 32.2 ns at ff_hot |
 | Planted fault layout_c1_swap (a C1 unit on the wrong output) | caught by LVS |
 
 ![lerix_core](doc/lerix_core.png)

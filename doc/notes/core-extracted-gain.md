@@ -19,12 +19,18 @@ inputs and the outputs in every channel that carries either, and the two tracks 
 equally far. Each MOS leaves in the order drain, body, source, gate, so the body column shields
 the drain from the source. prp and prn run beside the inputs, which they follow while writing,
 and c2p and c2n beside the outputs, which they follow while C2 is out, with a free track either
-side. In the own extraction INN to OUTP fell from 6.39 to 3.90 fF, prp to OUTP from 6.57 to
-0.15 fF, and each half of the core now carries the same capacitance within 1% on INP, INN, OUTP
-and OUTN.
+side. In the own extraction INN to OUTP fell from 6.39 to 3.94 fF and prp to OUTP from 6.57 to
+0.15 fF, and INP and INN, and OUTP and OUTN, now carry the same capacitance within 3%. With these
+changes the same run gave 5.62 mV/fC at ss_cold, but the empty sample still re-read as 6.1 mV.
 
-**Result.** The same run gives 5.62 mV/fC at ss_cold and 6.55 mV/fC at tt on the extracted core
-(schematic 5.82 at ss_cold). The empty sample still re-reads as a 6.2 mV step at ss_cold, so a
-small differential offset of the write level remains; the gain, which is taken between two
-re-reads, does not carry it. The ss_cold figure is 0.4% above its limit, so every further femtofarad
-between an input and the opposite output matters.
+**The remaining offset.** Taking the capacitance of prp, prn and IPR out of the extracted netlist
+removed the empty-sample step (0.3 mV), while taking out that of c2p and c2n did not. prp and prn
+sit at the inputs while writing and keep any charge for R·C1, so a fraction of a femtofarad from a
+switching net to one of them is enough. Two such paths were found and removed: IPR ran beside OUTN
+only (5.6 fF against 0.1 fF to OUTP) and now runs between the inputs, and the IS driver's gate
+column stood beside prn's exit but not beside prp's (0.35 fF), so each PR switch now has a csg
+column as its neighbour. The last run gives 5.64 mV/fC at ss_cold with the empty sample at -3.0 mV
+(`signoff sim ... reread --corner ss_cold --samples 0` on the configuration above). The ss_cold
+figure is 0.6% above its limit, so every further femtofarad between an input and the opposite
+output matters, and the write-level offset is still open: it follows sub-femtofarad differences
+at prp and prn, and a mirrored placement of the two PR paths is the next step.

@@ -16,9 +16,12 @@ drain and source on met2), and each terminal leaves on a met3 column to its net'
 channel above the row, in the order drain, body, source, gate, so that the body column shields the
 drain from the source. A net that is in several channels, and every port, has a met3 column at the
 left that joins its tracks, and the ports are labelled there. The tracks and columns run in one
-order that mirrors about INP and INN (INP INN, then VDDA and VSSA, then OUTP and OUTN, and so on
-outwards), every channel with a signal of C1 carries both supplies as shields, and the two tracks of
-a pair run equally far. c2p and c2n are the outermost pair, furthest from the inputs.
+order that mirrors about the inputs: IPR (which has no partner) between INP and INN, then prn and
+prp, then VDDA and VSSA as shields, then OUTP and OUTN, then c2p and c2n with a free track either
+side, and the OTA's own pairs further out. Every channel with a signal of C1 carries both supplies,
+and the two tracks of a pair run equally far. The PR switches XMpsp and XMpsn each have a C2
+switch driven by csg as their left neighbour, so that no control edge reaches one PR node alone
+(doc/notes/core-extracted-gain.md).
 
 A change of size is an edit of the table. A new device (the PD clamp from each output to VCM, a
 new CMFB device or PR replica) is one table line and its name in a row, with its nets as the
@@ -45,7 +48,7 @@ twice (a C2 pair was left with 2.05 fF against a 5.24 fF term, which the script 
 therefore runs `signoff extract -D own=` into build/magic, and lerix/mimfix.py refuses a netlist
 that is already an own extraction.
 
-**Figures** (`signoff run signoff/lerix_core.toml`). 161.7 x 239.6 um, lerix_core.area_um2 38731.
+**Figures** (`signoff run signoff/lerix_core.toml`). 164.5 x 247.3 um, lerix_core.area_um2 40668.
 DRC clean in the KLayout deck and in Magic, LVS 88 devices and 21 ports matched. The first cut,
 with the input pair in one row, was 60032 um2. doc/lerix_core.png is made by layout/picture.py from
 build/gds/lerix_core.gds (`make layout-picture`).

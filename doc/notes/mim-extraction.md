@@ -23,8 +23,9 @@ ccov 20 (Magic 1.743 fF, +0.3%). The rest of Magic's netlist stays, including th
 between the plates' nets.
 
 **Figures** (`make pex`, `signoff run signoff/lerix_core.toml`). 20.975 fF removed, 1.748 fF in
-each of the 12 units of C1 and C2. Magic's netlist holds 3820.5 fF of wiring capacitance and the
-own extraction 3799.5 fF (lerix_core.wiring_fF), well over the half that signoff requires. What
-is left between C1's nets in the own extraction is 3.78 fF from INN to OUTP and 4.11 fF from INP
-to OUTN, 1.3% of C1, mostly the reset and soft-reset switches across C1. The C2 switch nodes keep
-1.40 fF to INN (c2p) and 1.65 fF to INP (c2n), which add to C1 while C2 is out.
+each of the 12 units of C1 and C2. Magic's netlist holds 3803.6 fF of wiring capacitance and the
+own extraction 3782.6 fF (lerix_core.wiring_fF), well over the half that signoff requires. What
+is left between C1's nets in the own extraction is 3.94 fF from INN to OUTP and 4.22 fF from INP
+to OUTN, 1.4% of C1, mostly the reset and soft-reset switches across C1. The C2 switch nodes keep
+1.28 fF to INN (c2p) and 1.41 fF to INP (c2n), which add to C1 while C2 is out, and 17.5 fF to
+their own output, which adds to C2 (and, in high range, to C1 + C2).

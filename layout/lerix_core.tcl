@@ -172,7 +172,7 @@ set terms {}
 proc term {net x y layer} {lappend ::terms [list $net $x $y $layer]}
 
 # One MOS finger group with its gate, drain and source straps and body contact; exits at
-# x0 + 0.47, 1.17, 1.87, 2.57 for D, B, S, G. Returns its width.
+# x0 + 0.47, 1.17, 1.87, 2.57 for D, B, S, G. Returns its width and height.
 proc mos {name model w l nf nets x0 y0} {
   lassign $nets nd ngt ns nb
   set fw [expr {$w/$nf}]

@@ -1,8 +1,8 @@
 # Re-read gain on the drawn core
 
 **Seen.** With lerix_core listed by its layout and own extraction (a configuration like
-signoff/lerix.toml with the lerix_core lines of doc/notes/core-layout.md; `signoff sim ... reread
---corner ss_cold --samples 0`), the first compact layout gave 5.48 mV/fC at ss_cold against 5.82
+signoff/lerix.toml with the lines of doc/notes/core-layout.md, `signoff sim CONFIG reread --corner
+ss_cold --samples 0`), the first compact layout gave 5.48 mV/fC at ss_cold against 5.82
 mV/fC on the schematic and the 5.6 mV/fC limit. The empty sample of the bench re-read as a 61 mV
 step instead of 0.15 mV.
 
@@ -29,8 +29,11 @@ sit at the inputs while writing and keep any charge for R·C1, so a fraction of 
 switching net to one of them is enough. Two such paths were found and removed: IPR ran beside OUTN
 only (5.6 fF against 0.1 fF to OUTP) and now runs between the inputs, and the IS driver's gate
 column stood beside prn's exit but not beside prp's (0.35 fF), so each PR switch now has a csg
-column as its neighbour. The last run gives 5.64 mV/fC at ss_cold with the empty sample at -3.0 mV
-(`signoff sim ... reread --corner ss_cold --samples 0` on the configuration above). The ss_cold
-figure is 0.6% above its limit, so every further femtofarad between an input and the opposite
-output matters, and the write-level offset is still open: it follows sub-femtofarad differences
-at prp and prn, and a mirrored placement of the two PR paths is the next step.
+column as its neighbour. The last runs give 5.64 mV/fC at ss_cold and 6.57 mV/fC at tt (schematic
+5.82 and 6.76 in the same runs with --schematic), with the empty sample at -3.0 and -4.0 mV. The
+channel's rise bench on the same configuration gives 43.4 ns at ss_cold (38.3 ns on the schematic
+in the README's run of lerix.toml).
+
+**Still open.** The ss_cold gain is 0.6% above its limit, so every further femtofarad between an
+input and the opposite output matters. The write-level offset follows sub-femtofarad differences
+at prp and prn; a mirrored placement of the two PR paths is the next step.

@@ -35,6 +35,26 @@ writes build/layout/lerix_core.lvs.spice, the three files without their C elemen
 compares against it. Once the wire estimates leave cells/, as a drawn block's schematic should,
 the configuration can name cells/ directly.
 
+**Listing the drawn core.** For the benches of signoff/lerix.toml to simulate the drawn core,
+its [library] lists lerix_core in place of lerix_ota and lerix_feedback, and the core gets its own
+entry (the enc bench's cell then names lerix_core):
+
+```
+[library]
+cells = ["lerix_core", "lerix_cell", "lerix_latch", "lerix_bias"]
+schematic = "cells/{cell}.spice"
+
+[[cell]]
+name = "lerix_core"
+layout = "build/gds/lerix_core.gds"
+schematic = "build/layout/lerix_core.lvs.spice"
+extracted = "build/pex/lerix_core.spice"
+ports = "INP INN OTAP OTAN OUTP OUTN VCM PD IS CS RS SOFT VBP VBN VCASP VCASN IPR VDDA VSSA VDDD VSSD"
+```
+
+signoff then drops the decks' own `.include $ROOT/cells/lerix_core.spice`, also where
+benches/lib/channel.sp includes it, and simulates the own extraction in its place.
+
 **First DRC.** The first GDS failed on three rules. The generator's lower gate contacts of the
 L = 0.15 and 0.35 um switches were below the met1 minimum area (0.083 um2), the met3 at the via
 stacks of the MIM exits was below the met3 minimum area (0.24 um2), and met3 in the MIM channels

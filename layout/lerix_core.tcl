@@ -144,7 +144,7 @@ set exitpitch 0.7  ;# m3 exits, with their via pads
 set trackpitch 0.7
 set mimccov 20     ;# small top contact: the plate overlap that Magic counts twice is smaller
 
-# Drawing helpers, in um
+# Drawing procedures, in um
 namespace path ::tcl::mathop
 proc g {v} {return [format %.3f [expr {round($v*200.0)/200.0}]]}
 proc rect {layer x1 y1 x2 y2} {

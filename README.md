@@ -112,8 +112,8 @@ Python 3.11 with numpy, scipy, pytest and matplotlib.
 | `make wake` | wake bench at every corner |
 | `make enc CD=10p` | the noise estimate at 27 and 85 C, with the strip capacitance given |
 | `make reset-noise` | the recorded run of 20 seeded transient-noise resets (doc/notes/reset-noise.md); not part of CI |
-| `make layout` | build/gds/lerix_core.gds from layout/lerix_core.tcl (Magic, about 4 s), and the LVS schematic |
-| `make pex` | the core's own extraction, build/pex/lerix_core.spice: Magic's netlist less the MIM plate term (about 5 s) |
+| `make layout` | build/gds/lerix_core.gds from layout/lerix_core.tcl (Magic, about 5 s), and the LVS schematic |
+| `make pex` | the core's own extraction, build/pex/lerix_core.spice: Magic's netlist less the MIM plate term (about 6 s) |
 | `make layout-picture` | doc/lerix_core.png from the built GDS |
 | `make model`, `make logic`, `make flow` | not built yet; each fails and names `signoff/pending` |
 

@@ -52,8 +52,10 @@ meas tran n_miss max v(miss)
 let step1 = held1 - base1
 let step2 = held2 - base2
 let gain_mv_fc = (step1 - step2)*1e3/4
-echo "step_level_mv = $&step1"
-echo "step_empty_mv = $&step2"
+let step_level_mv = step1*1e3
+let step_empty_mv = step2*1e3
+echo "step_level_mv = $&step_level_mv"
+echo "step_empty_mv = $&step_empty_mv"
 if n_miss < 0.5
   echo "gain_mv_fc = $&gain_mv_fc"
 end

@@ -1,6 +1,7 @@
 Lerix powerdown: analog supply current with PD high and the clock stopped
-* The channel wakes and writes until 3.0 us, when the clock stops low. PD rises at 3.2 us with
-* no clock, so the controller must enter power-down on its own. The VDDA current is averaged
+* PD is high from the start, so the power-down hold defines the operating point. The channel wakes
+* at 301 ns and writes until 3.0 us, when the clock stops low. PD rises at 3.2 us with no clock, so
+* the controller must enter power-down on its own. The VDDA current is averaged
 * from 5.0 to 6.0 us. No figure is printed unless the channel drew its active current first.
 
 .include $ROOT/benches/lib/channel.sp
@@ -11,7 +12,7 @@ Vclk clks 0 PULSE(0 {vddd} {t0} 1n 1n {bx/2-1n} {bx} 31)
 Rclk clks clk 100
 Vrst rsts 0 PWL(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
 Rrst rsts rst_n 100
-Vpd pds 0 PWL(0 0 5n 0 6n {vddd} 300n {vddd} 301n 0 3.2u 0 3.201u {vddd})
+Vpd pds 0 PWL(0 {vddd} 300n {vddd} 301n 0 3.2u 0 3.201u {vddd})
 Rpd pds pd 100
 Rtrig trig 0 100
 Rhi hirange 0 100

@@ -24,16 +24,55 @@ XMc2nn c2n csg INP VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 p
 XMc2np c2n csb INP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Pseudo-resistor replica
-* Replica W/L 100 against 0.042 in the resistor: IPR of 1 uA gives about 60 MOhm, R.C1 near 20 us
-XMprr IPR IPR VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=50 L=0.5 nf=5 ad=7.3 as=7.3 pd=57 ps=57
+* Sixteen units in parallel against seven in series in each resistor, every one the same device
+* with its body on its own source side: 50 nA of IPR gives R.C1 near 20 us. Short units keep the
+* replica and the resistors matched in drain-induced barrier lowering, so the corners stay within
+* 13 to 41 us. Bodies at VDDA would need a gate below VSSA at ss_cold.
+XMprr1 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr2 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr3 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr4 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr5 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr6 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr7 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr8 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr9 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr10 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr11 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr12 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr13 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr14 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr15 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprr16 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Cprg IPR VSSA 50f  ; wire estimate, replica line
 
 * Pseudo-resistors and their IS switches
 * The switch opens with IS, so nothing decays on C1 while a cell is re-read
-XMprp OUTP IPR prp VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMprn OUTN IPR prn VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMprp1 OUTP IPR prp1 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp2 prp1 IPR prp2 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp3 prp2 IPR prp3 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp4 prp3 IPR prp4 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp5 prp4 IPR prp5 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp6 prp5 IPR prp6 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp7 prp6 IPR prp OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn1 OUTN IPR prn1 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn2 prn1 IPR prn2 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn3 prn2 IPR prn3 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn4 prn3 IPR prn4 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn5 prn4 IPR prn5 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn6 prn5 IPR prn6 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn7 prn6 IPR prn OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMpsp prp isg INN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long L for low off leakage
 XMpsn prn isg INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Power-down hold
+* With the OTA off, each output is held at VCM and, through RS, its input. IPR is pulled to VSSA
+* and the replica cut from VCM, so on release the replica charges the line up from below, fast,
+* instead of the 50 nA sink slewing it down from VCM.
+XMhp OUTP pdg VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 0.6 us on the input node
+XMhn OUTN pdg VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhr IPR pdg VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhs prs pdb VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Hard reset across C1
 * Under 1 kOhm at ss_cold with the inputs near 0.6 V
@@ -57,13 +96,20 @@ XMc1p csb CS VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XMc1n csb CS VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMc2p csg csb VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMc2n csg csb VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMr1p rsb RS VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* RS or PD: the reset closes in power-down without the controller, so the inputs are held too
+XMr1p rsm RS VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr3p rsb PD rsm VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr1n rsb RS VSSD VSSD sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr3n rsb PD VSSD VSSD sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr2p rsg rsb VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMr2n rsg rsb VSSD VSSD sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs1p sfb SOFT VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs1n sfb SOFT VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMs2p sfg sfb VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs2n sfg sfb VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMd1p pdb PD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1n pdb PD VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMd2p pdg pdb VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2n pdg pdb VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 .ends lerix_feedback

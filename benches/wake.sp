@@ -32,12 +32,13 @@ Xinj_n farn lerix_hit q=-1.5p t0=305n
 .save v(xch.outp) v(xch.outn) v(xch.vbn) v(vcm)
 .control
 set num_threads=1
-tran 0.5n 4.5u
+tran 0.5n 4.4u
 let vd = v(xch.outp) - v(xch.outn)
 let cm = (v(xch.outp) + v(xch.outn))/2 - v(vcm)
-meas tran vbn_end find v(xch.vbn) at=4.45e-06
-meas tran vd_end find vd at=4.45e-06
-meas tran cm_end find cm at=4.45e-06
+* Final levels at the last sampling instant, BX 45
+meas tran vbn_end find v(xch.vbn) at=4.371825e-06
+meas tran vd_end find vd at=4.371825e-06
+meas tran cm_end find cm at=4.371825e-06
 meas tran vd_low min vd from=305e-09 to=500e-09
 meas tran cm_high max cm from=305e-09 to=500e-09
 let vbn90 = 0.9*vbn_end

@@ -59,8 +59,8 @@ XMpsink VCASP lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=80 L=2 nf=20 ad=12.2 a
 
 * IPR
 XMisrc lowgate VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 uA
-XMidio lowgate lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=40 L=3 nf=20 ad=5.8 as=5.8 pd=46 ps=46  ; 20 units
-XMipr IPR lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; one unit, 50 nA in weak inversion, 0.1 V of compliance at ss_cold
+XMidio lowgate lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=76 L=6 nf=19 ad=11.0 as=11.0 pd=82 ps=82  ; 19 units
+XMipr IPR lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one unit, 55 nA in weak inversion, saturated above 0.1 V
 
 * Power-down clamps
 XMcrg refgate pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

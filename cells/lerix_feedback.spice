@@ -24,10 +24,10 @@ XMc2nn c2n csg INP VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 p
 XMc2np c2n csb INP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Pseudo-resistor replica
-* Sixteen units in parallel against seven in series in each resistor, every one the same device
-* with its body on its own source side: 50 nA of IPR gives R.C1 near 20 us. Short units keep the
-* replica and the resistors matched in drain-induced barrier lowering, so the corners stay within
-* 13 to 41 us. Bodies at VDDA would need a gate below VSSA at ss_cold.
+* Sixteen units in parallel against seven in series in each resistor, all the same device with
+* no body effect: 55 nA of IPR gives R.C1 near 21 us. Short units keep the replica and the
+* resistors matched in drain-induced barrier lowering over the corners. Bodies at VDDA would need
+* a gate below VSSA at ss_cold.
 XMprr1 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMprr2 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMprr3 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -47,21 +47,23 @@ XMprr16 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 
 Cprg IPR VSSA 50f  ; wire estimate, replica line
 
 * Pseudo-resistors and their IS switches
-* The switch opens with IS, so nothing decays on C1 while a cell is re-read
-XMprp1 OUTP IPR prp1 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprp2 prp1 IPR prp2 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprp3 prp2 IPR prp3 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprp4 prp3 IPR prp4 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprp5 prp4 IPR prp5 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprp6 prp5 IPR prp6 OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprp7 prp6 IPR prp OUTP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprn1 OUTN IPR prn1 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprn2 prn1 IPR prn2 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprn3 prn2 IPR prn3 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprn4 prn3 IPR prn4 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprn5 prn4 IPR prn5 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprn6 prn5 IPR prn6 OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMprn7 prn6 IPR prn OUTN sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The switch opens with IS, so nothing decays on C1 while a cell is re-read. The wells sit on VCM,
+* the resistor's DC level: on the output they would add 5 fF of channel and junction capacitance
+* across C1.
+XMprp1 OUTP IPR prp1 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp2 prp1 IPR prp2 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp3 prp2 IPR prp3 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp4 prp3 IPR prp4 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp5 prp4 IPR prp5 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp6 prp5 IPR prp6 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprp7 prp6 IPR prp VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn1 OUTN IPR prn1 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn2 prn1 IPR prn2 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn3 prn2 IPR prn3 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn4 prn3 IPR prn4 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn5 prn4 IPR prn5 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn6 prn5 IPR prn6 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMprn7 prn6 IPR prn VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMpsp prp isg INN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long L for low off leakage
 XMpsn prn isg INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -19,6 +19,11 @@ resistance follows the replica current over the corners. IPR comes from one unit
 NMOS mirror on the 1 uA branch (50 nA at tt, weak inversion). The replica current still comes
 from VCM.
 
+The replica units are separate instances, not one multi-finger device. The kit scales its corner
+shift of the threshold with a device's whole width, so in a scratch run with L=1 units a replica
+drawn as W=4 nf=8 gave 35% more resistance at ss_cold than eight W=0.5 instances. Longer units (L=3
+against L=1) took the ratio of R.C1 at ss_cold to that at ff_hot from about 4.6 down to 3.3.
+
 In power-down the feedback block pulls IPR to VSSA and cuts the replica from VCM. On release the
 replica charges the line up from below, with its current growing exponentially with the distance
 to go, where the 50 nA sink alone would slew the line down from VCM over several microseconds. In

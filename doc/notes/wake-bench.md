@@ -29,15 +29,19 @@ more than 100 mV, the common mode by more than 20 mV, and the final common mode 
 | Run | Figure | Final common mode |
 |---|---|---|
 | tt | 1.571 us | -5.0 mV |
-| ss_cold | 1.571 us | -5.7 mV |
-| ff_hot | 0.513 us | -4.5 mV |
-| tt, 10 mismatch samples | 1.090 to 1.571 us | -9.2 to +0.1 mV |
+| ss_cold | 1.571 us | -4.8 mV |
+| ff_hot | 0.513 us | -4.2 mV |
+| tt, 10 mismatch samples | 1.090 to 1.571 us | -8.4 to +1.0 mV |
 
-At tt and ss_cold the figure is set by the common mode in the soft-reset window, not by the hold.
-At tt the sampled common mode comes within 5 mV of its final level by 1.30 us, then swings by
-+12, -16, -1.5 and +5 mV from it during SOFT (the loop ringing near 93 MHz with no cell on the
-outputs, seen at the sampling instants), and settles from the first write on, so the figure
-is one BX after SOFT ends. Without the ringing the figure would be near 1.0 us.
+At tt and ss_cold the figure is set by the common mode in the soft-reset window. At tt the sampled
+common mode is within 5 mV of its final level from 1.30 us (1.0 us after the release), then leaves
+it by +17, -11, +3.5 and +10 mV at the four sampling instants of SOFT, so the figure is one BX
+after SOFT ends. The waveform there rings at about 89 MHz, 32 mV peak to peak, with no cell on the
+outputs (design review, F1; the wake deck at tt rerun by hand with the whole waveform saved).
+Without it the figure would be near 1.0 us, as in mismatch samples 6 and 9. Before that, in the
+hold, the injected common mode swings at 10 to 15 MHz, up to 480 mV peak to peak in the first 300
+ns, and decays by about 1.0 us after the release. The differential output is back within 1 mV 0.3
+us after the release.
 
 The planted fault bias_pd_polarity (VBN clamped while PD is low) gives no figure: the common mode
 runs to +299 mV and never comes back (`signoff sim` on a patched copy, tt).

@@ -57,10 +57,14 @@ XMpt load VCASP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2.5 ad=0.58 as=0.58 pd=4
 XMprep VCASP VCASP load VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; one 8 um OTA cascode finger at its density
 XMpsink VCASP lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=80 L=2 nf=20 ad=12.2 as=12.2 pd=90.1 ps=90.1  ; weak inversion, VCASP falls to 0.06 V at ss_cold
 
-* IPR
+* VCASP sink gate
 XMisrc lowgate VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 uA
-XMidio lowgate lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=76 L=6 nf=19 ad=11.0 as=11.0 pd=82 ps=82  ; 19 units
-XMipr IPR lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one unit, 55 nA in weak inversion, saturated above 0.1 V
+XMidio lowgate lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9  ; 1 uA, ten times in the VCASP sink
+
+* IPR
+XMprsrc prgate VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 uA
+XMprdio prgate prgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=76 L=6 nf=19 ad=11.0 as=11.0 pd=82 ps=82  ; 19 units
+XMipr IPR prgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one unit, 55 nA in weak inversion, saturated above 0.1 V
 
 * Power-down clamps
 XMcrg refgate pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,5 +74,6 @@ XMcbn VBN pdbuf VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145
 XMccn VCASN pdbuf VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMclr VLR pdbuf VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMclg lowgate pdbuf VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcpg prgate pdbuf VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends lerix_bias

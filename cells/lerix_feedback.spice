@@ -48,9 +48,10 @@ Cprg IPR VSSA 50f  ; wire estimate, replica line
 
 * Pseudo-resistors and their IS switches
 * The switch opens with IS, so nothing decays on C1 while a cell is re-read. It sits on the output
-* side: the resistor's nodes then stay at the input level while it is open, and hold no memory of
-* the re-read step to dump into the input when it closes. The wells sit on VCM, the resistor's DC
-* level: on the output they would add 5 fF of channel and junction capacitance across C1.
+* side, and a second switch shorts the resistor to the input while it is open: its nodes then hold
+* no memory of the re-read step to dump into the input when it closes. The wells sit on VCM, the
+* resistor's DC level: on the output they would add 5 fF of channel and junction capacitance
+* across C1.
 XMprp1 prp IPR prp1 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMprp2 prp1 IPR prp2 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMprp3 prp2 IPR prp3 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -67,6 +68,8 @@ XMprn6 prn5 IPR prn6 VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435
 XMprn7 prn6 IPR INP VCM sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMpsp OUTP isg prp VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long L for low off leakage
 XMpsn OUTN isg prn VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpxp prp isb INN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpxn prn isb INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Power-down hold
 * With the OTA off, each output is held at VCM and, through RS, its input. IPR is pulled to VSSA

@@ -11,23 +11,34 @@ carries far more current per square than the long resistor at the same gate volt
 body 1.2 V above the source the replica needed more than 0.6 V of source-gate voltage at ss_cold,
 which put its gate below VSSA.
 
-**Fix.** The replica and both resistors are now built from one unit, pfet_01v8_lvt W=1.5 L=3 with
-its body on its own source side. Sixteen units in parallel make the replica and seven in series
-make each resistor. The body on the source removes the body effect, and the short unit keeps the
-replica and the resistor within the same drain-induced barrier lowering, so the small-signal
-resistance follows the replica current over the corners. IPR comes from one unit of a 20-unit
-NMOS mirror on the 1 uA branch (50 nA at tt, weak inversion). The replica current still comes
-from VCM.
+**Fix.** The replica and both resistors are now built from one unit, pfet_01v8_lvt W=1.5 L=3,
+with no body effect. Sixteen units in parallel make the replica, with the body on its source, and
+seven in series make each resistor, with the well on VCM. Removing the body effect gives the
+compliance, and the short unit keeps the replica and the resistor within the same drain-induced
+barrier lowering, so the small-signal resistance follows the replica current over the corners.
+IPR is one unit of a 19-unit NMOS mirror (W=4 L=6 units) on its own 1 uA branch, 55 nA at tt in
+weak inversion. The replica current still comes from VCM.
 
-The replica units are separate instances, not one multi-finger device. The kit scales its corner
-shift of the threshold with a device's whole width, so in a scratch run with L=1 units a replica
-drawn as W=4 nf=8 gave 35% more resistance at ss_cold than eight W=0.5 instances. Longer units (L=3
-against L=1) took the ratio of R.C1 at ss_cold to that at ff_hot from about 4.6 down to 3.3.
+Three details came out of the runs:
+
+- The replica units are separate instances, not one multi-finger device. The kit scales its
+  corner shift of the threshold with a device's whole width, so in a scratch run with L=1 units a
+  replica drawn as W=4 nf=8 gave 35% more resistance at ss_cold than eight W=0.5 instances. L=3
+  units instead of L=1 took the ratio of R.C1 at ss_cold to that at ff_hot from about 4.6 to 3.1.
+- With the wells on the outputs, the channel and junction capacitance of the resistor added 5 fF
+  across C1 in write (304.5 against 299.9 fF at tt, an AC run of the two blocks), and the re-read
+  gain at ff_hot was 7.64 mV/fC against 7.70 with the wells on VCM (`signoff sim
+  signoff/lerix.toml reread --corner ff_hot`). On VCM they add nothing across C1.
+- The IS switch first sat on the input side. While it was open, the seven-unit resistor kept a
+  memory of the re-read step on its nodes and dumped it into the input when it closed, and the
+  channel's pattern error at ff_hot rose from 0.055 to 0.18 fC (`signoff sim signoff/lerix.toml
+  channel --corner ff_hot`). With the switch on the output side the resistor's nodes stay at the
+  input level and the same run gives 0.026 fC.
 
 In power-down the feedback block pulls IPR to VSSA and cuts the replica from VCM. On release the
 replica charges the line up from below, with its current growing exponentially with the distance
-to go, where the 50 nA sink alone would slew the line down from VCM over several microseconds. In
-a scratch transient of the two blocks IPR came within 10 mV of its final level 0.7 us after the
+to go, where the 55 nA sink alone would slew it down from VCM over several microseconds. In a
+scratch transient of the two blocks IPR came within 10 mV of its final level 0.7 us after the
 release at tt, 0.9 us at ff_hot and 3.4 us at ss_cold. Until then the resistor is stronger than
 its final value, never weaker, and its switch stays open until the soft reset ends (about 1.5 us
 after the release).
@@ -37,12 +48,8 @@ each output, C1 from the AC admittance to the input:
 
 | Corner | IPR | Replica current | C1 | R.C1 |
 |---|---|---|---|---|
-| tt | 301 mV | 51.6 nA | 300 fF | 22.6 us |
-| ss_cold | 117 mV | 29.0 nA | 343 fF | 41.8 us |
-| ff_hot | 477 mV | 85.8 nA | 260 fF | 12.7 us |
+| tt | 298 mV | 54.9 nA | 300 fF | 21.3 us |
+| ss_cold | 113 mV | 32.2 nA | 343 fF | 37.6 us |
+| ff_hot | 475 mV | 88.6 nA | 260 fF | 12.3 us |
 
-At ss_cold the sink carries 94% of the current it carries with 0.4 V on its drain. The same deck
-run by hand at the crossings gave 22.8 us (ss, 85 C), 25.3 us (ff, -30 C, 1.62 V), 22.6 us (sf) and
-21.6 us (fs), all with typical passives, and 14.6 to 38.4 us with the passives swung against the
-transistors. The lowest IPR seen was 52 mV, at sf and -30 C with 1.62 V (a case outside the
-listed crossings), where R.C1 was still 29.5 us. Mismatch has not been run on this bench.
+At ss_cold the sink carries 95% of the current it carries with 0.4 V on its drain.

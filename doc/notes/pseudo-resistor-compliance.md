@@ -32,14 +32,17 @@ Three details came out of the runs:
 - The IS switch first sat on the input side. While it was open, the seven-unit resistor kept a
   memory of the re-read step on its nodes and dumped it into the input when it closed, and the
   channel's pattern error at ff_hot rose from 0.055 to 0.18 fC (`signoff sim signoff/lerix.toml
-  channel --corner ff_hot`). With the switch on the output side the resistor's nodes stay at the
-  input level and the same run gives 0.026 fC.
+  channel --corner ff_hot`). The switch now sits on the output side, and a second switch (on
+  while IS is low) shorts the resistor's far end to the input, so its nodes stay at the input
+  level. The same run gives 0.031 fC. Without the short the far end floated while IS was open, and
+  the typ deck's operating point, taken before the controller's first edge, fell back to a
+  transient one.
 
 In power-down the feedback block pulls IPR to VSSA and cuts the replica from VCM. On release the
 replica charges the line up from below, with its current growing exponentially with the distance
 to go, where the 55 nA sink alone would slew it down from VCM over several microseconds. In a
-scratch transient of the two blocks IPR came within 10 mV of its final level 0.7 us after the
-release at tt, 0.9 us at ff_hot and 3.4 us at ss_cold. Until then the resistor is stronger than
+scratch transient of the two blocks IPR came within 10 mV of its final level 1.1 us after the
+release at tt, 0.3 us at ff_hot and 3.4 us at ss_cold. Until then the resistor is stronger than
 its final value, never weaker, and its switch stays open until the soft reset ends (about 1.5 us
 after the release).
 
@@ -53,3 +56,16 @@ each output, C1 from the AC admittance to the input:
 | ff_hot | 475 mV | 88.6 nA | 260 fF | 12.3 us |
 
 At ss_cold the sink carries 95% of the current it carries with 0.4 V on its drain.
+
+The same deck run by hand at the crossings gave 21.1 us (ss, 85 C), 24.3 us (ff, -30 C, 1.62 V),
+21.9 us (sf) and 19.7 us (fs), all with typical passives, and 13.1 to 35.7 us with the passives
+swung against the transistors (tt, ss and ff at both temperature ends). The lowest IPR seen was
+50 mV, at sf with -30 C and 1.62 V (outside the listed crossings), where R.C1 was still 28.5 us
+but the sink is near the edge of its compliance. Twenty seeded mismatch draws of the same deck by
+hand gave 19.2 to 24.9 us at tt, 32.8 to 46.4 us at ss_cold and 11.4 to 13.8 us at ff_hot; the
+row itself runs without mismatch.
+
+The faster resistor (about 21 us against some 130 us before, at tt) moved the other rows little:
+re-read gain 5.82 mV/fC at ss_cold (5.81 before) and 7.74 at ff_hot (7.74), pattern error
+0.037, 0.022 and 0.031 fC at ss_cold, tt and ff_hot, typ step 27.16 mV and power 1.362 mW at tt
+(27.04 mV and 1.360 mW before), all from `signoff sim signoff/lerix.toml` on the schematic.

@@ -28,20 +28,20 @@ more than 100 mV, the common mode by more than 20 mV, and the final common mode 
 
 | Run | Figure | Final common mode |
 |---|---|---|
-| tt | 1.571 us | -5.0 mV |
-| ss_cold | 1.571 us | -4.8 mV |
-| ff_hot | 0.513 us | -4.2 mV |
-| tt, 10 mismatch samples | 1.090 to 1.571 us | -8.4 to +1.0 mV |
+| tt | 1.571 us | -0.7 mV |
+| ss_cold | 1.571 us | -1.1 mV |
+| ff_hot | 0.417 us | +0.2 mV |
+| tt, 10 mismatch samples | 0.706 to 1.571 us | -4.9 to +5.0 mV |
 
-At tt and ss_cold the figure is set by the common mode in the soft-reset window. At tt the sampled
-common mode is within 5 mV of its final level from 1.30 us (1.0 us after the release), then leaves
-it by +17, -11, +3.5 and +10 mV at the four sampling instants of SOFT, so the figure is one BX
-after SOFT ends. The waveform there rings at about 89 MHz, 32 mV peak to peak, with no cell on the
-outputs (design review, F1; the wake deck at tt rerun by hand with the whole waveform saved).
-Without it the figure would be near 1.0 us, as in mismatch samples 6 and 9. Before that, in the
-hold, the injected common mode swings at 10 to 15 MHz, up to 480 mV peak to peak in the first 300
-ns, and decays by about 1.0 us after the release. The differential output is back within 1 mV 0.3
-us after the release.
+At tt and ss_cold, and in seven of the ten samples, the figure is set by the common mode in the
+soft-reset window. At tt the sampled common mode is within 5 mV of its final level from 1.01 us
+(0.7 us after the release), and the differential output from 0.62 us (0.3 us after). During SOFT the outputs carry
+no cell, and the common mode rings at about 94 MHz, 107 mV peak to peak (design review, F1; the
+wake deck at tt rerun by hand with the whole waveform saved). The four sampling instants of SOFT
+see it 27 to 41 mV below the final level, so the figure is one BX after SOFT ends. Without the
+ringing it would be near 0.8 us, as in mismatch sample 9 (0.71 us). Earlier, in the hold, the
+injected common mode swings at 10 to 15 MHz, up to 440 mV peak to peak, and is back within 5 mV
+by 0.7 us after the release.
 
 The planted fault bias_pd_polarity (VBN clamped while PD is low) gives no figure: the common mode
-runs to +299 mV and never comes back (`signoff sim` on a patched copy, tt).
+runs to +297 mV and never comes back (`signoff sim` on a patched copy, tt).

@@ -74,8 +74,8 @@ XMpxn prn isb INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1
 * Power-down hold
 * With the OTA off, each output is held at VCM and, through RS, its input. IPR is pulled to VSSA
 * and the replica cut from VCM, so on release the replica charges the line up from below, fast,
-* instead of the 50 nA sink slewing it down from VCM.
-XMhp OUTP pdg VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 0.6 us on the input node
+* instead of the 55 nA sink slewing it down from VCM.
+XMhp OUTP pdg VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 23 to 39 kOhm, under 0.5 us on the input node
 XMhn OUTN pdg VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhr IPR pdg VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhs prs pdb VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -102,7 +102,8 @@ XMc1p csb CS VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XMc1n csb CS VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMc2p csg csb VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMc2n csg csb VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
-* RS or PD: the reset closes in power-down without the controller, so the inputs are held too
+* RS driver, a NOR with PD: the reset closes in power-down without the controller, so the inputs
+* are held too
 XMr1p rsm RS VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr3p rsb PD rsm VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr1n rsb RS VSSD VSSD sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

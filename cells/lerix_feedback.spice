@@ -28,38 +28,38 @@ XMc2np c2n csb INP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 p
 * effect: 55 nA of IPR gives R.C1 near 23 us. The L=3 units keep the replica and the resistors
 * matched in drain-induced barrier lowering over the corners, and small units keep little charge
 * in the resistor. Bodies at VDDA would need a gate below VSSA at ss_cold.
-XMprr1 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr2 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr3 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr4 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr5 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr6 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr7 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr8 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr9 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr10 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr11 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr12 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr13 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr14 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr15 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr16 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr17 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr18 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr19 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr20 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr21 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr22 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr23 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr24 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr25 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr26 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr27 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr28 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr29 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr30 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr31 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprr32 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr1 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr2 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr3 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr4 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr5 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr6 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr7 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr8 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr9 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr10 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr11 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr12 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr13 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr14 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr15 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr16 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr17 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr18 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr19 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr20 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr21 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr22 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr23 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr24 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr25 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr26 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr27 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr28 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr29 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr30 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr31 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprr32 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 Cprg IPR VSSA 50f  ; wire estimate, replica line
 
 * Pseudo-resistors and their IS switches
@@ -68,14 +68,14 @@ Cprg IPR VSSA 50f  ; wire estimate, replica line
 * no memory of the re-read step to dump into the input when it closes. The wells sit on VCM, the
 * resistor's DC level, because on the output their channel and junction capacitance would sit
 * across C1.
-XMprp1 prp IPR prp1 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprp2 prp1 IPR prp2 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprp3 prp2 IPR prp3 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprp4 prp3 IPR INN VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprn1 prn IPR prn1 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprn2 prn1 IPR prn2 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprn3 prn2 IPR prn3 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMprn4 prn3 IPR INP VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3.0 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprp1 prp IPR prp1 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprp2 prp1 IPR prp2 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprp3 prp2 IPR prp3 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprp4 prp3 IPR INN VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprn1 prn IPR prn1 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprn2 prn1 IPR prn2 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprn3 prn2 IPR prn3 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMprn4 prn3 IPR INP VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMpsp OUTP isg prp VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long L for low off leakage
 XMpsn OUTN isg prn VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpxp prp isb INN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,0 +1,71 @@
+# Pseudo-resistor replica out of compliance at ss_cold
+
+**Seen.** An operating point of lerix_bias and lerix_feedback with 50 mV across the
+pseudo-resistor gave 189 pA at tt, 21 pA at ss_cold and 310 pA at ff_hot. IPR sat at 100 mV,
+3.7 mV and 261 mV. At ss_cold the 1 uA sink under the replica had no drain voltage left, so the
+resistor was nearly off and R.C1 went far above the architecture's 10 to 50 us.
+
+**Cause.** Two things added up. The replica (W=50 L=0.5, body on VDDA) and the resistor (W=0.42
+L=10) were different devices, so their ratio moved with the corner. The short replica also
+carries far more current per square than the long resistor at the same gate voltage, and with the
+body 1.2 V above the source the replica needed more than 0.6 V of source-gate voltage at ss_cold,
+which put its gate below VSSA.
+
+**Fix.** The replica and both resistors are now built from one unit, pfet_01v8_lvt W=1.5 L=3,
+with no body effect. Sixteen units in parallel make the replica, with the body on its source, and
+seven in series make each resistor, with the well on VCM. Removing the body effect gives the
+compliance, and the short unit keeps the replica and the resistor within the same drain-induced
+barrier lowering, so the small-signal resistance follows the replica current over the corners.
+IPR is one unit of a 19-unit NMOS mirror (W=4 L=6 units) on its own 1 uA branch, 55 nA at tt in
+weak inversion. The replica current still comes from VCM.
+
+Three details came out of the runs:
+
+- The replica units are separate instances, not one multi-finger device. The kit scales its
+  corner shift of the threshold with a device's whole width, so in a scratch run with L=1 units a
+  replica drawn as W=4 nf=8 gave 35% more resistance at ss_cold than eight W=0.5 instances. L=3
+  units instead of L=1 took the ratio of R.C1 at ss_cold to that at ff_hot from about 4.6 to 3.1.
+- With the wells on the outputs, the channel and junction capacitance of the resistor added 5 fF
+  across C1 in write (304.5 against 299.9 fF at tt, an AC run of the two blocks), and the re-read
+  gain at ff_hot was 7.64 mV/fC against 7.70 with the wells on VCM (`signoff sim
+  signoff/lerix.toml reread --corner ff_hot`). On VCM they add nothing across C1.
+- The IS switch first sat on the input side. While it was open, the seven-unit resistor kept a
+  memory of the re-read step on its nodes and dumped it into the input when it closed, and the
+  channel's pattern error at ff_hot rose from 0.055 to 0.18 fC (`signoff sim signoff/lerix.toml
+  channel --corner ff_hot`). The switch now sits on the output side, and a second switch (on
+  while IS is low) shorts the resistor's far end to the input, so its nodes stay at the input
+  level. The same run gives 0.031 fC. Without the short the far end floated while IS was open, and
+  the typ deck's operating point, taken before the controller's first edge, fell back to a
+  transient one.
+
+In power-down the feedback block pulls IPR to VSSA and cuts the replica from VCM. On release the
+replica charges the line up from below, with its current growing exponentially with the distance
+to go, where the 55 nA sink alone would slew it down from VCM over several microseconds. In a
+scratch transient of the two blocks IPR came within 10 mV of its final level 1.1 us after the
+release at tt, 0.3 us at ff_hot and 3.4 us at ss_cold. Until then the resistor is stronger than
+its final value, never weaker, and its switch stays open until the soft reset ends (about 1.5 us
+after the release).
+
+**Run.** `signoff sim signoff/lerix.toml prbias` (schematic), chord resistance over +-10 mV at
+each output, C1 from the AC admittance to the input:
+
+| Corner | IPR | Replica current | C1 | R.C1 |
+|---|---|---|---|---|
+| tt | 298 mV | 54.9 nA | 300 fF | 21.3 us |
+| ss_cold | 113 mV | 32.2 nA | 343 fF | 37.6 us |
+| ff_hot | 475 mV | 88.6 nA | 260 fF | 12.3 us |
+
+At ss_cold the sink carries 95% of the current it carries with 0.4 V on its drain.
+
+The same deck run by hand at the crossings gave 21.1 us (ss, 85 C), 24.3 us (ff, -30 C, 1.62 V),
+21.9 us (sf) and 19.7 us (fs), all with typical passives, and 13.1 to 35.7 us with the passives
+swung against the transistors (tt, ss and ff at both temperature ends). The lowest IPR seen was
+50 mV, at sf with -30 C and 1.62 V (outside the listed crossings), where R.C1 was still 28.5 us
+but the sink is near the edge of its compliance. Twenty seeded mismatch draws of the same deck by
+hand gave 19.2 to 24.9 us at tt, 32.8 to 46.4 us at ss_cold and 11.4 to 13.8 us at ff_hot; the
+row itself runs without mismatch.
+
+The faster resistor (about 21 us against some 130 us before, at tt) moved the other rows little:
+re-read gain 5.82 mV/fC at ss_cold (5.81 before) and 7.74 at ff_hot (7.74), pattern error
+0.037, 0.022 and 0.031 fC at ss_cold, tt and ff_hot, typ step 27.16 mV and power 1.362 mW at tt
+(27.04 mV and 1.360 mW before), all from `signoff sim signoff/lerix.toml` on the schematic.

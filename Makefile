@@ -33,7 +33,7 @@ enc: build
 	LERIX_CD=$(CD) $(SIGNOFF) sim $(CONFIG) enc -j $(JOBS)
 
 # Block benches at the crossings, outside CI; the table is written to doc/notes/crossings.md
-CROSSINGS ?= stability rise reread droop startup
+CROSSINGS ?= stability rise reread droop startup prbias
 crossings: build
 	mkdir -p build
 	rm -f build/crossings.log

@@ -12,17 +12,18 @@ Vpd pds 0 PWL(0 0 4u 0 4.005u {vddd} 7u {vddd} 7.005u 0)
 Rpd pds pd 100
 Cpd pd 0 10f
 
+.include $ROOT/cells/lerix_core.spice
+
 Xbias pd vbp vbn vcasp vcasn ipr vlr vdda 0 vddd 0 lerix_bias
 
-* Loads: OTA, latch current sources, PR replica, wires
-Xota vcm vcm outp outn outp outn vcm vbp vbn vcasp vcasn vdda 0 lerix_ota
+* Loads: core with its inputs at VCM and every switch open, latch current sources, wires
+Xcore vcm vcm outp outn outp outn vcm pd 0 0 0 0 vbp vbn vcasp vcasn ipr vdda 0 vddd 0 lerix_core
 Cop outp 0 1.5p
 Con outn 0 1.5p
 XMlp lfp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 XMln lfn vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 Rlp lfp 0 10k
 Rln lfn 0 10k
-XMpr ipr ipr vcm vdda sky130_fd_pr__pfet_01v8_lvt W=50 L=0.5 nf=5 ad=8.7 as=8.7 pd=63.5 ps=63.5
 Clr vlr 0 0.4p
 Cwvbp vbp vdda 100f
 Cwvbn vbn 0 100f

@@ -6,9 +6,4 @@
 Xota INP INN OTAP OTAN OUTP OUTN VCM VBP VBN VCASP VCASN VDDA VSSA lerix_ota
 Xfb INP INN OUTP OUTN VCM PD IS CS RS SOFT IPR VDDA VSSA VDDD VSSD lerix_feedback
 
-* Wire estimates
-Cwip INP VSSA 60f
-Cwin INN VSSA 60f
-Cwop OUTP VSSA 40f
-Cwon OUTN VSSA 40f
 .ends lerix_core

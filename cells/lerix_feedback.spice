@@ -60,7 +60,6 @@ XMprr29 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 
 XMprr30 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMprr31 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMprr32 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
-Cprg IPR VSSA 50f  ; wire estimate, replica line
 
 * Pseudo-resistors and their IS switches
 * The switch opens with IS, so nothing decays on C1 while a cell is re-read. It sits on the output

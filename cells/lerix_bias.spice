@@ -63,8 +63,8 @@ XMidio lowgate lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as
 
 * IPR
 XMprsrc prgate VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 uA
-XMprdio prgate prgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=76 L=6 nf=19 ad=11.0 as=11.0 pd=82 ps=82  ; 19 units
-XMipr IPR prgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one unit, 55 nA in weak inversion, saturated above 0.1 V
+XMprdio prgate prgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=72 L=6 nf=18 ad=10.4 as=10.4 pd=78 ps=78  ; 18 units
+XMipr IPR prgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one unit, 58 nA in weak inversion, saturated above 0.1 V
 
 * Power-down clamps
 XMcrg refgate pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -25,7 +25,7 @@ XMc2np c2n csb INP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 p
 
 * Pseudo-resistor replica
 * 32 units in parallel against four in series in each resistor, all the same device with no body
-* effect: 55 nA of IPR gives R.C1 near 23 us. The L=3 units keep the replica and the resistors
+* effect: 58 nA of IPR gives R.C1 near 22 us. The L=3 units keep the replica and the resistors
 * matched in drain-induced barrier lowering over the corners, and small units keep little charge
 * in the resistor. Bodies at VDDA would need a gate below VSSA at ss_cold.
 XMprr1 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -84,7 +84,7 @@ XMpxn prn isb INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1
 * Power-down hold
 * With the OTA off, each output is held at VCM and, through RS, its input. IPR is pulled to VSSA
 * and the replica cut from VCM, so on release the replica charges the line up from below, fast,
-* instead of the 55 nA sink slewing it down from VCM.
+* instead of the 58 nA sink slewing it down from VCM.
 XMhp OUTP pdg VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 23 to 39 kOhm, under 0.5 us on the input node
 XMhn OUTN pdg VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhr IPR pdg VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

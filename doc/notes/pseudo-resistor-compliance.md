@@ -11,32 +11,38 @@ carries far more current per square than the long resistor at the same gate volt
 body 1.2 V above the source the replica needed more than 0.6 V of source-gate voltage at ss_cold,
 which put its gate below VSSA.
 
-**Fix.** The replica and both resistors are now built from one unit, pfet_01v8_lvt W=1.5 L=3,
-with no body effect. Sixteen units in parallel make the replica, with the body on its source, and
-seven in series make each resistor, with the well on VCM. Removing the body effect gives the
-compliance, and the short unit keeps the replica and the resistor within the same drain-induced
+**Fix.** The replica and both resistors are now built from one unit, pfet_01v8_lvt W=0.8 L=3,
+with no body effect. 32 units in parallel make the replica, with the body on its source, and four
+in series make each resistor, with the well on VCM. Removing the body effect gives the
+compliance, and the L=3 unit keeps the replica and the resistor within the same drain-induced
 barrier lowering, so the small-signal resistance follows the replica current over the corners.
 IPR is one unit of a 19-unit NMOS mirror (W=4 L=6 units) on its own 1 uA branch, 55 nA at tt in
 weak inversion. The replica current still comes from VCM.
 
-Three details came out of the runs:
+Four details came out of the runs:
 
-- The replica units are separate instances, not one multi-finger device. The kit scales its
-  corner shift of the threshold with a device's whole width, so in a scratch run with L=1 units a
-  replica drawn as W=4 nf=8 gave 35% more resistance at ss_cold than eight W=0.5 instances. L=3
-  units instead of L=1 took the ratio of R.C1 at ss_cold to that at ff_hot from about 4.6 to 3.1.
-- With the wells on the outputs, the channel and junction capacitance of the resistor added 5 fF
-  across C1 in write (304.5 against 299.9 fF at tt, an AC run of the two blocks), and the re-read
-  gain at ff_hot was 7.64 mV/fC against 7.70 with the wells on VCM (`signoff sim
-  signoff/lerix.toml reread --corner ff_hot`). On VCM they add nothing across C1.
-- The IS switch first sat on the input side. While it was open, the seven-unit resistor kept a
-  memory of the re-read step on its nodes and dumped it into the input when it closed, and the
-  channel's pattern error at ff_hot rose from 0.055 to 0.18 fC (`signoff sim signoff/lerix.toml
-  channel --corner ff_hot`). The switch now sits on the output side, and a second switch (on
-  while IS is low) shorts the resistor's far end to the input, so its nodes stay at the input
-  level. The same run gives 0.031 fC. Without the short the far end floated while IS was open, and
-  the typ deck's operating point, taken before the controller's first edge, fell back to a
-  transient one.
+- The replica units are separate instances, not one multi-finger device. The kit scales its corner
+  shift of the threshold with a device's whole width, so in a scratch run with L=1 units a replica
+  drawn as W=4 nf=8 gave 35% more resistance at ss_cold than eight W=0.5 instances. L=3 units
+  instead of L=1 took the ratio of R.C1 at ss_cold to that at ff_hot from about 4.6 to 3.
+- The first IPR mirror hung on the gate of the VCASP sink. Its new diode moved that gate, and with
+  it VCASP, and the typ power fell from 1.360 to 1.30 mW (`signoff sim signoff/lerix.toml typ`, tt)
+  with the OTA off its operating point. IPR now has its own branch and the typ power is back.
+- With the wells on the outputs, the resistor's channel and junction capacitance added 5 fF across
+  C1 in write (seven W=1.5 units, 304.5 against 299.9 fF at tt in an AC run of the two blocks), and
+  the re-read gain at ff_hot fell from 7.70 to 7.64 mV/fC (`signoff sim signoff/lerix.toml reread
+  --corner ff_hot`).
+- A resistor with much more capacitance than the old single device keeps charge. With the IS switch
+  on the input side, seven W=1.5 units followed the re-read step while open and dumped it into the
+  input when they closed, and the channel's pattern error at ff_hot rose from 0.055 to 0.18 fC
+  (`signoff sim signoff/lerix.toml channel --corner ff_hot`). With the switch on the output side
+  and a second switch that shorts the resistor's far end to the input while IS is low, they dumped
+  the written level into the input during the re-read instead: hirange_memory went from 0.044 to
+  0.118 fC (`signoff sim signoff/lerix.toml hirange --corner tt`), with the core output drifting by
+  0.75 mV through the CDS window of a re-read taken 33 mV from baseline. Four W=0.8 units, with
+  under a third of the gate and junction area, give 0.012 fC there and 0.018 fC of pattern error at
+  ff_hot. The short also keeps the far end from floating when IS is open, without which the typ
+  deck's operating point fell back to a transient one.
 
 In power-down the feedback block pulls IPR to VSSA and cuts the replica from VCM. On release the
 replica charges the line up from below, with its current growing exponentially with the distance

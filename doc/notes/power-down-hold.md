@@ -25,9 +25,8 @@ The wake and powerdown decks now start with PD high, so their operating point is
 **Runs.** `signoff sim signoff/lerix.toml wake --corner tt --samples 10`, the same bench at
 ss_cold and ff_hot, and `signoff sim signoff/lerix.toml powerdown` at tt, ss_cold and ff_hot
 (schematic): no run.log holds ngspice's transient fallback ("Transient op finished"). Before the
-hold, mismatch samples 3 and 4 of the wake deck fell back. The wake deck at ff_hot, four of its
-mismatch samples and the powerdown deck at ff_hot now converge directly, and the other ten runs
-complete dynamic gmin stepping (the cells, the bus and the latch nodes still float before the
-controller's first clock edge).
-The power-down current at ff_hot is 0.0369 uA (0.0369 uA before the change) and the droop at
-ff_hot 1.26 e (1.26 e before).
+hold, mismatch samples 3 and 4 of the wake deck fell back. Both decks now converge directly at
+ss_cold and ff_hot, and at tt (nominal and the ten samples) complete dynamic gmin stepping,
+because the cells, the bus and the latch nodes still float before the controller's first clock
+edge. The power-down current at ff_hot is 0.0369 uA (0.0369 uA before the change) and the droop
+at ff_hot 1.26 e (1.26 e before).

@@ -16,7 +16,7 @@ with no body effect. 32 units in parallel make the replica, with the body on its
 in series make each resistor, with the well on VCM. Removing the body effect gives the
 compliance, and the L=3 unit keeps the replica and the resistor within the same drain-induced
 barrier lowering, so the small-signal resistance follows the replica current over the corners.
-IPR is one unit of a 19-unit NMOS mirror (W=4 L=6 units) on its own 1 uA branch, 55 nA at tt in
+IPR is one unit of an 18-unit NMOS mirror (W=4 L=6 units) on its own 1 uA branch, 58 nA at tt in
 weak inversion. The replica current still comes from VCM.
 
 Four details came out of the runs:
@@ -46,9 +46,9 @@ Four details came out of the runs:
 
 In power-down the feedback block pulls IPR to VSSA and cuts the replica from VCM. On release the
 replica charges the line up from below, with its current growing exponentially with the distance
-to go, where the 55 nA sink alone would slew it down from VCM over several microseconds. In a
-scratch transient of the two blocks IPR came within 10 mV of its final level 1.1 us after the
-release at tt, 0.3 us at ff_hot and 3.4 us at ss_cold. Until then the resistor is stronger than
+to go, where the 58 nA sink alone would slew it down from VCM over several microseconds. In a
+scratch transient of the two blocks IPR came within 10 mV of its final level 1.2 us after the
+release at tt, 0.6 us at ff_hot and 3.5 us at ss_cold. Until then the resistor is stronger than
 its final value, never weaker, and its switch stays open until the soft reset ends (about 1.5 us
 after the release).
 
@@ -57,21 +57,32 @@ each output, C1 from the AC admittance to the input:
 
 | Corner | IPR | Replica current | C1 | R.C1 |
 |---|---|---|---|---|
-| tt | 298 mV | 54.9 nA | 300 fF | 21.3 us |
-| ss_cold | 113 mV | 32.2 nA | 343 fF | 37.6 us |
-| ff_hot | 475 mV | 88.6 nA | 260 fF | 12.3 us |
+| tt | 310 mV | 58.0 nA | 300 fF | 21.6 us |
+| ss_cold | 117 mV | 34.0 nA | 343 fF | 37.6 us |
+| ff_hot | 492 mV | 93.6 nA | 260 fF | 12.6 us |
 
 At ss_cold the sink carries 95% of the current it carries with 0.4 V on its drain.
 
-The same deck run by hand at the crossings gave 21.1 us (ss, 85 C), 24.3 us (ff, -30 C, 1.62 V),
-21.9 us (sf) and 19.7 us (fs), all with typical passives, and 13.1 to 35.7 us with the passives
-swung against the transistors (tt, ss and ff at both temperature ends). The lowest IPR seen was
-50 mV, at sf with -30 C and 1.62 V (outside the listed crossings), where R.C1 was still 28.5 us
-but the sink is near the edge of its compliance. Twenty seeded mismatch draws of the same deck by
-hand gave 19.2 to 24.9 us at tt, 32.8 to 46.4 us at ss_cold and 11.4 to 13.8 us at ff_hot; the
-row itself runs without mismatch.
+The same deck run by hand at the crossings gave 21.7 us (ss, 85 C), 24.5 us (ff, -30 C, 1.62 V),
+22.3 us (sf) and 20.1 us (fs) with typical passives, and 13.5 to 35.9 us with the passives swung
+against the transistors (tt, ss and ff at both temperature ends). The lowest IPR seen was 54 mV,
+at sf with -30 C and 1.62 V (outside the listed crossings), where R.C1 was still 28.4 us but the
+sink is near the edge of its compliance. Twenty seeded mismatch draws of the same deck by hand
+gave 18.9 to 26.2 us at tt, 31.6 to 47.0 us at ss_cold and 11.4 to 14.7 us at ff_hot. The row
+itself runs without mismatch.
 
-The faster resistor (about 21 us against some 130 us before, at tt) moved the other rows little:
-re-read gain 5.82 mV/fC at ss_cold (5.81 before) and 7.74 at ff_hot (7.74), pattern error
-0.037, 0.022 and 0.031 fC at ss_cold, tt and ff_hot, typ step 27.16 mV and power 1.362 mW at tt
-(27.04 mV and 1.360 mW before), all from `signoff sim signoff/lerix.toml` on the schematic.
+The faster resistor (about 22 us against some 130 us before, at tt) moved the other rows little,
+all from `signoff sim signoff/lerix.toml` on the schematic:
+
+| Row | Corner | Before | Now |
+|---|---|---|---|
+| gain | ss_cold | 5.805 mV/fC | 5.808 mV/fC |
+| gain | ff_hot | 7.742 mV/fC | 7.769 mV/fC |
+| function (pattern error) | ff_hot | 0.055 fC | 0.019 fC |
+| hirange_memory | tt | 0.044 fC | PENDINGHIR |
+| function_typ | tt | 27.04 mV | 27.04 mV |
+| power | tt | 1.360 mW | 1.362 mW |
+| enc | tt, 85 C | 1637 e | 1625 e |
+
+The ENC figure is from the 19-unit mirror (R.C1 5% higher than now), with the resistor corner at
+7.6 kHz.

@@ -1,8 +1,8 @@
 Lerix powerdown: analog supply current with PD high and the clock stopped
 * PD is high from the start, so the power-down hold defines the operating point. The channel wakes
 * at 301 ns and writes until 3.0 us, when the clock stops low. PD rises at 3.2 us with no clock, so
-* the controller must enter power-down on its own. The VDDA current is averaged
-* from 5.0 to 6.0 us. No figure is printed unless the channel drew its active current first.
+* the controller must enter power-down on its own. The VDDA current is averaged from 5.0 to
+* 6.0 us. No figure is printed unless the channel drew its active current first.
 
 .include $ROOT/benches/lib/channel.sp
 .param bx=96.15n t0=48.075n

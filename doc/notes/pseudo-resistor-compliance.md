@@ -48,9 +48,11 @@ In power-down the feedback block pulls IPR to VSSA and cuts the replica from VCM
 replica charges the line up from below, with its current growing exponentially with the distance
 to go, where the 58 nA sink alone would slew it down from VCM over several microseconds. In a
 scratch transient of the two blocks IPR came within 10 mV of its final level 1.2 us after the
-release at tt, 0.6 us at ff_hot and 3.5 us at ss_cold. Until then the resistor is stronger than
-its final value, never weaker, and its switch stays open until the soft reset ends (about 1.5 us
-after the release).
+release at tt, 0.6 us at ff_hot and 3.5 us at ss_cold, approaching from below, so the resistor is
+stronger than its final value until then. A large common-mode swing on the inputs also moves IPR
+through the resistors' gates: in the wake deck at tt it reached 395 mV in the hold before settling
+at 310 mV. Either way the resistor's switch stays open until the soft reset ends, about 1.5 us
+after the release.
 
 **Run.** `signoff sim signoff/lerix.toml prbias` (schematic), chord resistance over +-10 mV at
 each output, C1 from the AC admittance to the input:
@@ -79,7 +81,7 @@ all from `signoff sim signoff/lerix.toml` on the schematic:
 | gain | ss_cold | 5.805 mV/fC | 5.808 mV/fC |
 | gain | ff_hot | 7.742 mV/fC | 7.769 mV/fC |
 | function (pattern error) | ff_hot | 0.055 fC | 0.019 fC |
-| hirange_memory | tt | 0.044 fC | PENDINGHIR |
+| hirange_memory | tt | 0.044 fC | 0.012 fC |
 | function_typ | tt | 27.04 mV | 27.04 mV |
 | power | tt | 1.360 mW | 1.362 mW |
 | enc | tt, 85 C | 1637 e | 1625 e |

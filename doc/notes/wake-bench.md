@@ -35,13 +35,13 @@ more than 100 mV, the common mode by more than 20 mV, and the final common mode 
 
 At tt and ss_cold, and in seven of the ten samples, the figure is set by the common mode in the
 soft-reset window. At tt the sampled common mode is within 5 mV of its final level from 1.01 us
-(0.7 us after the release), and the differential output from 0.62 us (0.3 us after). During SOFT the outputs carry
-no cell, and the common mode rings at about 94 MHz, 107 mV peak to peak (design review, F1; the
-wake deck at tt rerun by hand with the whole waveform saved). The four sampling instants of SOFT
-see it 27 to 41 mV below the final level, so the figure is one BX after SOFT ends. Without the
-ringing it would be near 0.8 us, as in mismatch sample 9 (0.71 us). Earlier, in the hold, the
-injected common mode swings at 10 to 15 MHz, up to 440 mV peak to peak, and is back within 5 mV
-by 0.7 us after the release.
+(0.7 us after the release), and the differential output from 0.62 us (0.3 us after). During SOFT
+the outputs carry no cell, and the common mode rings at about 94 MHz, 107 mV peak to peak (design
+review, F1; the wake deck at tt rerun by hand with the whole waveform saved). The four sampling
+instants of SOFT see it 27 to 41 mV below the final level, so the figure is one BX after SOFT ends.
+Without the ringing it would be near 0.8 us, as in mismatch sample 9 (0.71 us). Earlier, in the
+hold, the injected common mode swings by up to 560 mV peak to peak at 5 to 15 MHz and is back
+within 5 mV by 0.7 us after the release.
 
 The planted fault bias_pd_polarity (VBN clamped while PD is low) gives no figure: the common mode
-runs to +297 mV and never comes back (`signoff sim` on a patched copy, tt).
+runs to +298 mV and never comes back (`signoff sim` on a patched copy, tt).

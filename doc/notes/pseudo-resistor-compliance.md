@@ -40,7 +40,7 @@ Four details came out of the runs:
   the written level into the input during the re-read instead: hirange_memory went from 0.044 to
   0.118 fC (`signoff sim signoff/lerix.toml hirange --corner tt`), with the core output drifting by
   0.75 mV through the CDS window of a re-read taken 33 mV from baseline. Four W=0.8 units, with
-  under a third of the gate and junction area, give 0.012 fC there and 0.018 fC of pattern error at
+  under a third of the gate and junction area, give 0.012 fC there and 0.019 fC of pattern error at
   ff_hot. The short also keeps the far end from floating when IS is open, without which the typ
   deck's operating point fell back to a transient one.
 

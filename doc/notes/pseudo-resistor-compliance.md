@@ -1,7 +1,7 @@
 # Pseudo-resistor replica out of compliance at ss_cold
 
-**Seen.** An operating point of lerix_bias and lerix_feedback with 50 mV across the
-pseudo-resistor gave 189 pA at tt, 21 pA at ss_cold and 310 pA at ff_hot. IPR sat at 100 mV,
+**Seen.** An operating point of lerix_bias and lerix_feedback with 50 mV across the pseudo-resistor
+gave 189 pA at tt, 21 pA at ss_cold and 310 pA at ff_hot (design review, F3). IPR sat at 100 mV,
 3.7 mV and 261 mV. At ss_cold the 1 uA sink under the replica had no drain voltage left, so the
 resistor was nearly off and R.C1 went far above the architecture's 10 to 50 us.
 

@@ -16,7 +16,7 @@ Vclk clks 0 PULSE(0 {vddd} {t0} 1n 1n {bx/2-1n} {bx})
 Rclk clks clk 100
 Vrst rsts 0 PWL(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
 Rrst rsts rst_n 100
-Vpd pds 0 PWL(0 0 5n 0 6n {vddd} 300n {vddd} 301n 0)
+Vpd pds 0 PWL(0 {vddd} 300n {vddd} 301n 0)
 Rpd pds pd 100
 Rhi hirange 0 100
 Vtrig trigs 0 PWL(0 0 3817.93n 0 3818.93n {vddd} 3914.07n {vddd} 3915.07n 0

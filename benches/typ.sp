@@ -1,6 +1,6 @@
 Lerix typ: whole channel at tt, 4 fC written and re-read, active power
-* The controller is reset and PD raised at 6 ns (d_cosim acts on edges only); PD is released at
-* 300 ns; after the wake-up a 4 fC hit arrives in BX 31 and a trigger at the
+* PD is high from the start and the controller is reset at 6 ns (d_cosim acts on edges only).
+* PD is released at 300 ns. After the wake-up a 4 fC hit arrives in BX 31 and a trigger at the
 * edge of BX 36 with LAT 4 re-reads that sample. The re-read step is the held AOUTP - AOUTN
 * against the latch baseline taken before LR opens in BX 38. The peak-to-peak output common mode
 * is taken over the last BX of each soft reset, before IS closes again: after the wake-up and
@@ -14,7 +14,7 @@ Vclk clks 0 PULSE(0 {vddd} {t0} 1n 1n {bx/2-1n} {bx})
 Rclk clks clk 100
 Vrst rsts 0 PWL(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
 Rrst rsts rst_n 100
-Vpd pds 0 PWL(0 0 5n 0 6n {vddd} 300n {vddd} 301n 0)
+Vpd pds 0 PWL(0 {vddd} 300n {vddd} 301n 0)
 Rpd pds pd 100
 Vtrig trigs 0 PWL(0 0 {t0+35*bx+20n} 0 {t0+35*bx+21n} {vddd} {t0+36*bx+20n} {vddd} {t0+36*bx+21n} 0)
 Rtrig trigs trig 100

@@ -1,8 +1,11 @@
-Lerix prbias: pseudo-resistor time constant R.C1 from the real bias and feedback blocks
+Lerix prbias: pseudo-resistor time constant R.C1 from the real bias and core
 * Each output is set 10 mV above and then below VCM with the input at VCM, with the IS switch
 * closed and then open. R is the chord resistance 20 mV over the change in current, less what
 * flows with IS open, so only a working resistor path gives a figure. C1 is the AC admittance from
-* OUTP to INN with IS open, which holds C1 and everything else across it.
+* OUTP to INN with IS open, which holds C1 and everything else across it. The OTA's own outputs
+* are left apart from the held feedback side, so the OTA only loads the bias lines.
+
+.include $ROOT/cells/lerix_core.spice
 
 * Supplies and controls
 Vdda vdda 0 {vdd}
@@ -21,7 +24,7 @@ Vip inp 0 0.6
 Vin inn 0 0.6
 
 Xbias pd vbp vbn vcasp vcasn ipr vlr vdda 0 vddd 0 lerix_bias
-Xfb inp inn outp outn vcm pd is cs rs soft ipr vdda 0 vddd 0 lerix_feedback
+Xcore inp inn otap otan outp outn vcm pd is cs rs soft vbp vbn vcasp vcasn ipr vdda 0 vddd 0 lerix_core
 
 .control
 set num_threads=1

@@ -149,3 +149,111 @@ shortest run that shows it.
        release is synchronised to CLK.
      - ``tests/logic/tb_lerix_ctrl.sv`` (a whole PD pulse with CLK stopped); the powerdown
        bench stops the clock before it raises PD and needs RS closed afterwards.
+
+Review of the first cut
+-----------------------
+
+The first whole-channel cut was reviewed against the plan by reading its netlists, benches and
+pending list, by rerunning the typ bench with the core nodes saved, and by operating points of the
+bias and feedback blocks at each corner. A further read looked for faults between the parts. The
+figures in the last column come from the runs named there, on the extracted core unless they say
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With no cell on the outputs (soft reset, wake-up hold, re-read after LS opens, idle) the
+       output common mode rang at about 93 MHz. The stability bench probed only the states where a
+       cell or the strip loads the outputs.
+     - blocking
+     - Each CMFB pair has a split tail with a 37 kOhm resistor between its sources, which cuts the
+       common-mode gm about three times. The lightest state crosses near 30 MHz, and a heavier load
+       only lowers the crossing (doc/notes/cm-loop-light-load.md).
+     - ``stability.cm_phase_margin_deg`` over all seven switch states at every corner; the
+       project's rows ``cm_quiet_typ`` and ``cm_quiet`` (peak-to-peak output common mode over the
+       last BX of each soft reset, typ and channel benches).
+   * - F2
+     - A failed meas in the stability bench's loop kept the previous state's figures, so a dead
+       state reported the margin of the state before it.
+     - major
+     - Each result starts from a sentinel, a state with no unity crossing prints no figure for the
+       run, and the worse of the first and last crossing counts.
+     - ``stability`` bench; the planted fault ``cmfb_shared_tail`` (both devices of each CMFB pair
+       on one tail node) must fail ``stability_cm``.
+   * - F3
+     - At ss_cold the pseudo-resistor replica ran out of compliance and R·C1 reached about 270 us.
+     - major
+     - The replica and both resistors are built from one pfet_01v8_lvt unit with no body effect (32
+       in parallel in the replica, four in series in each resistor), fed from an IPR mirror branch
+       of its own (doc/notes/pseudo-resistor-compliance.md).
+     - The project's row ``prbias_rc`` (R·C1 within 10 to 50 us at every corner).
+   * - F4
+     - In power-down the core's inputs and outputs floated, and the wake deck's operating point fell
+       back to a transient one.
+     - major
+     - A small switch holds each output at VCM while PD is high, and the RS driver closes on PD, so
+       each input follows (doc/notes/power-down-hold.md). Every whole-channel bench starts with PD
+       high.
+     - ``wake`` and ``powerdown`` at every corner and sample, with no transient fallback in their
+       logs.
+   * - F5
+     - A CMFB pair's offset under mismatch kept one wake sample's common mode more than 5 mV from
+       VCM for good.
+     - major
+     - The common mode must settle within 5 mV of its own final level, and the final level lie
+       within 30 mV of VCM (doc/notes/wake-bench.md).
+     - ``wake`` and ``wake_mismatch``.
+   * - F6
+     - The seeded reset-noise run left 839 e after SOFT while the estimate carried 311 e.
+     - major
+     - The estimate takes the reset term from a .noise run in the SOFT state, and the soft devices
+       are slower (R·C1 95 ns at tt).
+     - ``enc.enc_e``; the seeded run repeated on the final cells (doc/notes/reset-noise.md).
+   * - F7
+     - Counting the whole output noise of the SOFT state as frozen charge would add the plateau
+       above the soft corner, which is never frozen.
+     - blocking
+     - The term is the charge frozen on the input node: C_in times the OTA's input noise,
+       low-passed at 1/(2π R C1), with the strip's share and kT·C1 (doc/notes/enc-reset.md).
+     - The known-answer test in ``tests/test_noise.py`` (5.8 nV/√Hz, 12 pF and 69 ns give 830 e
+       within 2%); ``enc.enc_e``.
+   * - F8
+     - A power-down clamp discharges an imbalance set up in power-down, so the wake bench would
+       pass a core that never pulls anything back.
+     - blocking
+     - The wake bench injects its differential and common-mode imbalance after PD falls, during
+       the wake-up hold, and gives a figure only when both came back.
+     - ``wake``; the planted fault ``bias_pd_polarity`` gives no wake figure.
+   * - F9
+     - Magic counts the met4 over met3 overlap inside each MIM unit as a capacitor between the
+       unit's own plates, which the device model already holds.
+     - blocking
+     - C1 is not resized. The core is drawn with MIM units at 20% contact coverage and signed off
+       on the project's own extraction, Magic's netlist less that term of each unit, computed from
+       the layout by ``lerix/mimfix.py`` (doc/notes/mim-extraction.md).
+     - The known-answer test in ``tests/test_mimfix.py`` on one generator unit; ``gain`` on the
+       extracted core at every corner.
+   * - F10
+     - The stability bench built the core from its schematic blocks, and enc.py included the
+       schematic core after the extracted one.
+     - major
+     - lerix_core keeps its OTA outputs (OTAP, OTAN) apart from the feedback and CMFB-sense side
+       (OUTP, OUTN), joined in lerix_channel, so the probe sits between them on the extracted core.
+       enc.py includes only the levels the netlist does not define and stops on a cell defined
+       twice.
+     - ``stability`` and ``enc`` on the extracted core; the tests of enc.py's netlist levels in
+       ``tests/test_noise.py``.
+   * - F11
+     - A fault in a block the model simulates moves the model and the transistors alike, so the
+       model row would not catch it.
+     - major
+     - The model's circuit fault is a slip in a part the model takes no parameter from. It belongs
+       to the real-number model, which is not built yet.
+     - Not covered yet: listed in ``signoff/pending`` (``model``, ``fault-model``).

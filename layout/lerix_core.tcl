@@ -19,12 +19,14 @@ array set dev {
   Xota.XMpcp    {pfet_01v8      32    1    4   {OTAP VCASP pp VDDA}}
   Xota.XMpln    {pfet_01v8      16    1    4   {pn VBP VDDA VDDA}}
   Xota.XMplp    {pfet_01v8      16    1    4   {pp VBP VDDA VDDA}}
-  Xota.XMct1    {pfet_01v8      8     1    2   {ct1 VBP VDDA VDDA}}
-  Xota.XMct2    {pfet_01v8      8     1    2   {ct2 VBP VDDA VDDA}}
-  Xota.XMca1    {pfet_01v8_lvt  40    0.5  4   {cmx OUTP ct1 VDDA}}
-  Xota.XMca2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct1 VDDA}}
-  Xota.XMcb1    {pfet_01v8_lvt  40    0.5  4   {cmx OUTN ct2 VDDA}}
-  Xota.XMcb2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct2 VDDA}}
+  Xota.XMct1a   {pfet_01v8      4     1    1   {ct1a VBP VDDA VDDA}}
+  Xota.XMct1b   {pfet_01v8      4     1    1   {ct1b VBP VDDA VDDA}}
+  Xota.XMct2a   {pfet_01v8      4     1    1   {ct2a VBP VDDA VDDA}}
+  Xota.XMct2b   {pfet_01v8      4     1    1   {ct2b VBP VDDA VDDA}}
+  Xota.XMca1    {pfet_01v8_lvt  40    0.5  4   {cmx OUTP ct1a VDDA}}
+  Xota.XMca2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct1b VDDA}}
+  Xota.XMcb1    {pfet_01v8_lvt  40    0.5  4   {cmx OUTN ct2a VDDA}}
+  Xota.XMcb2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct2b VDDA}}
   Xota.XMcdc    {nfet_01v8      50    2    12  {cmfb VCASN cmr VSSA}}
   Xota.XMcd     {nfet_01v8_lvt  8     0.5  2   {cmr cmfb rd VSSA}}
   Xota.XMcx     {nfet_01v8_lvt  8     0.5  2   {cmx cmx rx VSSA}}
@@ -48,6 +50,8 @@ array set dev {
   Xota.XRd2     {res_high_po_1p41  1.41  9.64  {rd1 VSSA VSSA}}
   Xota.XRx1     {res_high_po_1p41  1.41  9.64  {rx rx1 VSSA}}
   Xota.XRx2     {res_high_po_1p41  1.41  9.64  {rx1 VSSA VSSA}}
+  Xota.XRdg1    {res_high_po_0p35  0.35  40    {ct1a ct1b VSSA}}
+  Xota.XRdg2    {res_high_po_0p35  0.35  40    {ct2a ct2b VSSA}}
   Xota.XRlag    {res_high_po_0p35  0.35  600   {cmfb slow VSSA}}
   Xfb.XC1p1     {cap_mim_m3_1  6.92 6.92 {INN OUTP}}
   Xfb.XC1p2     {cap_mim_m3_1  6.92 6.92 {INN OUTP}}
@@ -65,17 +69,29 @@ array set dev {
   Xfb.XMc2pp    {pfet_01v8_lvt  2     0.35 1   {c2p csb INN VDDA}}
   Xfb.XMc2nn    {nfet_01v8_lvt  2     0.15 1   {c2n csg INP VSSA}}
   Xfb.XMc2np    {pfet_01v8_lvt  2     0.35 1   {c2n csb INP VDDA}}
-  Xfb.XMprr     {pfet_01v8_lvt  50    0.5  5   {IPR IPR VCM VDDA}}
-  Xfb.XMprp     {pfet_01v8_lvt  0.42  10   1   {OUTP IPR prp VDDA}}
-  Xfb.XMprn     {pfet_01v8_lvt  0.42  10   1   {OUTN IPR prn VDDA}}
-  Xfb.XMpsp     {nfet_01v8      0.42  0.5  1   {prp isg INN VSSA}}
-  Xfb.XMpsn     {nfet_01v8      0.42  0.5  1   {prn isg INP VSSA}}
+  Xfb.XMprr     {pfet_01v8_lvt  25.6  3    32  {IPR IPR prs prs}}
+  Xfb.XMprp1    {pfet_01v8_lvt  0.8   3    1   {prp IPR prp1 VCM}}
+  Xfb.XMprp2    {pfet_01v8_lvt  0.8   3    1   {prp1 IPR prp2 VCM}}
+  Xfb.XMprp3    {pfet_01v8_lvt  0.8   3    1   {prp2 IPR prp3 VCM}}
+  Xfb.XMprp4    {pfet_01v8_lvt  0.8   3    1   {prp3 IPR INN VCM}}
+  Xfb.XMprn1    {pfet_01v8_lvt  0.8   3    1   {prn IPR prn1 VCM}}
+  Xfb.XMprn2    {pfet_01v8_lvt  0.8   3    1   {prn1 IPR prn2 VCM}}
+  Xfb.XMprn3    {pfet_01v8_lvt  0.8   3    1   {prn2 IPR prn3 VCM}}
+  Xfb.XMprn4    {pfet_01v8_lvt  0.8   3    1   {prn3 IPR INP VCM}}
+  Xfb.XMpsp     {nfet_01v8      0.42  0.5  1   {OUTP isg prp VSSA}}
+  Xfb.XMpsn     {nfet_01v8      0.42  0.5  1   {OUTN isg prn VSSA}}
+  Xfb.XMpxp     {nfet_01v8      0.42  0.5  1   {prp isb INN VSSA}}
+  Xfb.XMpxn     {nfet_01v8      0.42  0.5  1   {prn isb INP VSSA}}
+  Xfb.XMhp      {nfet_01v8      0.42  1    1   {OUTP pdg VCM VSSA}}
+  Xfb.XMhn      {nfet_01v8      0.42  1    1   {OUTN pdg VCM VSSA}}
+  Xfb.XMhr      {nfet_01v8      0.42  1    1   {IPR pdg VSSA VSSA}}
+  Xfb.XMhs      {nfet_01v8      0.42  0.5  1   {prs pdb VCM VSSA}}
   Xfb.XMrpn     {nfet_01v8_lvt  6     0.15 1   {OUTP rsg INN VSSA}}
   Xfb.XMrpp     {pfet_01v8_lvt  6     0.35 1   {OUTP rsb INN VDDA}}
   Xfb.XMrnn     {nfet_01v8_lvt  6     0.15 1   {OUTN rsg INP VSSA}}
   Xfb.XMrnp     {pfet_01v8_lvt  6     0.35 1   {OUTN rsb INP VDDA}}
-  Xfb.XMsp      {nfet_01v8      0.42  12   1   {OUTP sfg INN VSSA}}
-  Xfb.XMsn      {nfet_01v8      0.42  12   1   {OUTN sfg INP VSSA}}
+  Xfb.XMsp      {nfet_01v8_lvt  0.42  20   1   {OUTP sfg INN VSSA}}
+  Xfb.XMsn      {nfet_01v8_lvt  0.42  20   1   {OUTN sfg INP VSSA}}
   Xfb.XMi1p     {pfet_01v8      1     0.15 1   {isb IS VDDD VDDD}}
   Xfb.XMi1n     {nfet_01v8      0.5   0.15 1   {isb IS VSSD VSSD}}
   Xfb.XMi2p     {pfet_01v8      1     0.15 1   {isg isb VDDD VDDD}}
@@ -84,14 +100,20 @@ array set dev {
   Xfb.XMc1n     {nfet_01v8      0.5   0.15 1   {csb CS VSSD VSSD}}
   Xfb.XMc2p     {pfet_01v8      1     0.15 1   {csg csb VDDD VDDD}}
   Xfb.XMc2n     {nfet_01v8      0.5   0.15 1   {csg csb VSSD VSSD}}
-  Xfb.XMr1p     {pfet_01v8      2     0.15 1   {rsb RS VDDD VDDD}}
+  Xfb.XMr1p     {pfet_01v8      4     0.15 1   {rsm RS VDDD VDDD}}
+  Xfb.XMr3p     {pfet_01v8      4     0.15 1   {rsb PD rsm VDDD}}
   Xfb.XMr1n     {nfet_01v8      1     0.15 1   {rsb RS VSSD VSSD}}
+  Xfb.XMr3n     {nfet_01v8      1     0.15 1   {rsb PD VSSD VSSD}}
   Xfb.XMr2p     {pfet_01v8      2     0.15 1   {rsg rsb VDDD VDDD}}
   Xfb.XMr2n     {nfet_01v8      1     0.15 1   {rsg rsb VSSD VSSD}}
   Xfb.XMs1p     {pfet_01v8      1     0.15 1   {sfb SOFT VDDD VDDD}}
   Xfb.XMs1n     {nfet_01v8      0.5   0.15 1   {sfb SOFT VSSD VSSD}}
   Xfb.XMs2p     {pfet_01v8      1     0.15 1   {sfg sfb VDDD VDDD}}
   Xfb.XMs2n     {nfet_01v8      0.5   0.15 1   {sfg sfb VSSD VSSD}}
+  Xfb.XMd1p     {pfet_01v8      1     0.15 1   {pdb PD VDDD VDDD}}
+  Xfb.XMd1n     {nfet_01v8      0.5   0.15 1   {pdb PD VSSD VSSD}}
+  Xfb.XMd2p     {pfet_01v8      1     0.15 1   {pdg pdb VDDD VDDD}}
+  Xfb.XMd2n     {nfet_01v8      0.5   0.15 1   {pdg pdb VSSD VSSD}}
   dummy.in      {pfet_01v8_lvt  20    0.5  2   {tail tail tail tail}}
   dummy.cm      {pfet_01v8_lvt  20    0.5  2   {VDDA VDDA VDDA VDDA}}
   dummy.c       {cap_mim_m3_1  6.92 6.92 {VSSA VSSA}}
@@ -102,15 +124,19 @@ array set dev {
 # and the two CMFB pairs are a common centroid beside it.
 set rows {
   {Xfb.XMi1p Xfb.XMi1n Xfb.XMi2p Xfb.XMi2n Xfb.XMc1p Xfb.XMc1n Xfb.XMc2p Xfb.XMc2n
-    Xfb.XMr1p Xfb.XMr1n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n
-    Xfb.XMc2pn Xfb.XMpsp Xfb.XMc2nn Xfb.XMpsn Xfb.XMc2pp Xfb.XMc2np}
-  {Xfb.XMrpn Xfb.XMrpp Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMprp Xfb.XMprn Xfb.XMprr}
+    Xfb.XMr1p Xfb.XMr3p Xfb.XMr1n Xfb.XMr3n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n
+    Xfb.XMd1p Xfb.XMd1n Xfb.XMd2p Xfb.XMd2n
+    Xfb.XMc2pn Xfb.XMpsp Xfb.XMpxp Xfb.XMc2nn Xfb.XMpsn Xfb.XMpxn Xfb.XMc2pp Xfb.XMc2np}
+  {Xfb.XMprr/4 Xfb.XMprp4 Xfb.XMprp3 Xfb.XMprp2 Xfb.XMprp1 Xfb.XMprn4 Xfb.XMprn3 Xfb.XMprn2 Xfb.XMprn1
+    Xfb.XMprr/4 Xfb.XMprr/4 Xfb.XMprr/4}
+  {Xfb.XMrpn Xfb.XMrpp Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMhp Xfb.XMhn Xfb.XMhr Xfb.XMhs}
   {Xota.XRfn1 Xota.XRfn2 Xota.XRfn3 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5
     Xota.XRsp5 Xota.XRsp4 Xota.XRsp3 Xota.XRsp2 Xota.XRsp1 Xota.XRfp3 Xota.XRfp2 Xota.XRfp1
-    Xota.XRd1 Xota.XRd2 Xota.XRx1 Xota.XRx2 Xota.XRlag}
+    Xota.XRd1 Xota.XRd2 Xota.XRx1 Xota.XRx2 Xota.XRdg1 Xota.XRdg2 Xota.XRlag}
   {Xota.XMfn Xota.XMsn Xota.XMsp Xota.XMfp Xota.XMcdc Xota.XMcd Xota.XMcx}
   {Xota.XMncn Xota.XMncp}
-  {Xota.XMpln Xota.XMpcn Xota.XMtail/2 Xota.XMtail/2 Xota.XMpcp Xota.XMplp Xota.XMct1 Xota.XMct2}
+  {Xota.XMpln Xota.XMpcn Xota.XMtail/2 Xota.XMtail/2 Xota.XMpcp Xota.XMplp
+    Xota.XMct1a Xota.XMct1b Xota.XMct2b Xota.XMct2a}
   {Xota.XMcin/4 Xota.XMcip/4 Xota.XMcip/4 Xota.XMcin/4}
   {Xota.XMcip/4 Xota.XMcin/4 Xota.XMcin/4 Xota.XMcip/4}
   {dummy.cm Xota.XMca1/2 Xota.XMca2/2 Xota.XMcb2/2 Xota.XMcb1/2 dummy.cm
@@ -129,11 +155,12 @@ set ports {INP INN OTAP OTAN OUTP OUTN VCM PD IS CS RS SOFT VBP VBN VCASP VCASN 
 # beside them; VDDA and VSSA shield the inputs from the outputs; c2p and c2n, which follow the
 # outputs while C2 is out, run beside the outputs, away from the inputs. IPR, the pseudo-resistors'
 # gate, has no partner and runs between the inputs, where it sees both halves alike.
-set order {IS CS RS SOFT isg isb csg csb rsg rsb sfg sfb cmx cmr slow rd rd1 rx rx1 tail cmfb VBP
-  VCM VCASP VDDD
-  ct1 rsp rfp pp fp dp OTAP c2p OUTP VDDA prn INP IPR INN prp VSSA OUTN c2n OTAN dn fn pn rfn rsn ct2
-  VSSD VCASN VBN}
-set mirror {INP INN OUTP OUTN OTAP OTAN dp dn fp fn pp pn rfp rfn rsp rsn ct1 ct2 prp prn c2p c2n}
+set order {IS CS RS SOFT PD isg isb csg csb rsg rsb rsm sfg sfb pdg pdb cmx cmr slow rd rd1 rx rx1 tail
+  cmfb VBP prs VCM VCASP VDDD
+  ct1b ct1a rsp rfp pp fp dp OTAP c2p OUTP VDDA prn prn1 prn2 prn3 INP IPR INN prp3 prp2 prp1 prp VSSA
+  OUTN c2n OTAN dn fn pn rfn rsn ct2a ct2b VSSD VCASN VBN}
+set mirror {INP INN OUTP OUTN OTAP OTAN dp dn fp fn pp pn rfp rfn rsp rsn ct1a ct2a ct1b ct2b prp prn
+  prp1 prn1 prp2 prn2 prp3 prn3 c2p c2n}
 set shields {VDDA VSSA}
 # c2p and c2n keep an empty track to either side: in high range they sit at the inputs
 set spaced {c2p c2n}
@@ -186,8 +213,11 @@ proc mos {name model w l nf nets x0 y0} {
   set gy [expr {$fw + ($pmos ? 1.15 : 1.06)}]
   if {$nf == 1} {
     set yd [expr {$cb + $fw/2.0}]; set ys $yd
-  } else {
+  } elseif {$fw >= 2.0} {
     set yd [expr {$cb + 0.25*$fw}]; set ys [expr {$cb + 0.75*$fw}]
+  } else {
+    # Narrow fingers: drain and source straps at the two ends, m2 spacing apart
+    set yd [expr {$cb + 0.16}]; set ys [expr {$cb + $fw - 0.16}]
   }
   # The body exit runs between drain and source as a shield
   set xd 0.47; set xb 1.17; set xs 1.87; set xg 2.57
@@ -228,11 +258,13 @@ proc res {name model w l nets x0 y0} {
   lassign $nets na nb nbody
   box [g $x0]um [g $y0]um [g $x0]um [g $y0]um
   if {$model eq "res_high_po_0p35"} {
-    # Long resistor as a snake of 40 segments; both ends at the bottom, on li
-    set nx 40
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l [expr {$l/$nx}] nx $nx snake 1 viagt 100
+    # Snake of segments near 15 um, a multiple of four so both ends sit at the bottom, on li
+    set nx [expr {4*max(1, round($l/60.0))}]
+    # Magic's length of a snake: the segments, plus 0.227 um a bend, less 4.45 um at the end contacts
+    set seg [g [expr {($l + 4.45 - 0.227*($nx - 1))/$nx}]]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $seg nx $nx snake 1 viagt 100
     set wb [expr {1.13 + ($nx - 1)*0.83 + 0.35}]
-    set hb [expr {$l/$nx + 1.13}]
+    set hb [expr {$seg + 1.13}]
     set xa 0.74; set ya 1.65
     set xe [expr {0.74 + ($nx - 1)*0.83}]
     via mc [+ $x0 $xa] [+ $y0 $ya]

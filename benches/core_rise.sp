@@ -1,7 +1,8 @@
 Lerix core_rise: drawn core alone, 10 to 90% rise for 4 fC, loaded as in the channel during write
 * The core is wired as in lerix_channel, biased by lerix_bias, with the pipeline (all 32 cells,
 * WL0 on) and the latch as its load, all from their schematics. Controls are PWL sources at
-* {vddd}: PD from high, the wake-up hold with RS and LR closed, the soft reset, then writing.
+* {vddd}: PD raised after 5 ns as in the channel benches, the wake-up hold with RS and LR closed,
+* the soft reset, then writing.
 * A step outside 6.7 to 20 mV (half to one and a half times Q/C1) means the preamplifier is not
 * working, and no figure is printed.
 
@@ -32,8 +33,8 @@ Cwvbn vbn 0 100f
 Cap aoutp 0 1p
 Can aoutn 0 1p
 
-* Controls: PD released at tpd; RS and LR held through the wake-up, SOFT for 4 BX, then IS and WL0
-Vpd pd 0 PWL(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
+* Controls: PD from 6 ns to tpd; RS and LR held through the wake-up, SOFT for 4 BX, then IS and WL0
+Vpd pd 0 PWL(0 0 5n 0 6n {vddd} {tpd} {vddd} {tpd+1n} 0)
 Vrs rs 0 PWL(0 {vddd} {twake} {vddd} {twake+1n} 0)
 Vlr lr 0 PWL(0 {vddd} {twake} {vddd} {twake+1n} 0)
 Vsoft soft 0 PWL(0 0 {twake+2n} 0 {twake+3n} {vddd} {twrite} {vddd} {twrite+1n} 0)

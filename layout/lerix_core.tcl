@@ -125,11 +125,11 @@ array set dev {
 set rows {
   {Xfb.XMi1p Xfb.XMi1n Xfb.XMi2p Xfb.XMi2n Xfb.XMc1p Xfb.XMc1n Xfb.XMc2p Xfb.XMc2n
     Xfb.XMr1p Xfb.XMr3p Xfb.XMr1n Xfb.XMr3n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n
-    Xfb.XMd1p Xfb.XMd1n Xfb.XMd2p Xfb.XMd2n
-    Xfb.XMc2pn Xfb.XMpsp Xfb.XMpxp Xfb.XMc2nn Xfb.XMpsn Xfb.XMpxn Xfb.XMc2pp Xfb.XMc2np}
-  {Xfb.XMprr/4 Xfb.XMprp4 Xfb.XMprp3 Xfb.XMprp2 Xfb.XMprp1 Xfb.XMprn4 Xfb.XMprn3 Xfb.XMprn2 Xfb.XMprn1
-    Xfb.XMprr/4 Xfb.XMprr/4 Xfb.XMprr/4}
-  {Xfb.XMrpn Xfb.XMrpp Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMhp Xfb.XMhn Xfb.XMhr Xfb.XMhs}
+    Xfb.XMd1p Xfb.XMd1n Xfb.XMd2p Xfb.XMd2n Xfb.XMprr/4 Xfb.XMprr/4}
+  {Xfb.XMc2pn Xfb.XMpxp Xfb.XMpsp Xfb.XMprp1 Xfb.XMprp2 Xfb.XMprp3 Xfb.XMprp4
+    Xfb.XMc2nn Xfb.XMpxn Xfb.XMpsn Xfb.XMprn1 Xfb.XMprn2 Xfb.XMprn3 Xfb.XMprn4 Xfb.XMc2pp Xfb.XMc2np}
+  {Xfb.XMrpn Xfb.XMrpp Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMhp Xfb.XMhn Xfb.XMhr Xfb.XMhs
+    Xfb.XMprr/4 Xfb.XMprr/4}
   {Xota.XRfn1 Xota.XRfn2 Xota.XRfn3 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5
     Xota.XRsp5 Xota.XRsp4 Xota.XRsp3 Xota.XRsp2 Xota.XRsp1 Xota.XRfp3 Xota.XRfp2 Xota.XRfp1
     Xota.XRd1 Xota.XRd2 Xota.XRx1 Xota.XRx2 Xota.XRdg1 Xota.XRdg2 Xota.XRlag}

@@ -22,10 +22,10 @@ Its known-answer test gives 4.787 fF for the default unit (Magic 4.757 fF, +0.6%
 ccov 20 (Magic 1.743 fF, +0.3%). The rest of Magic's netlist stays, including the routes' coupling
 between the plates' nets.
 
-**Figures** (`make pex`, `signoff run signoff/lerix_core.toml`). 20.975 fF removed, 1.748 fF in
-each of the 12 units of C1 and C2. Magic's netlist holds 3803.6 fF of wiring capacitance and the
-own extraction 3782.6 fF (lerix_core.wiring_fF), well over the half that signoff requires. What
-is left between C1's nets in the own extraction is 3.94 fF from INN to OUTP and 4.22 fF from INP
-to OUTN, 1.4% of C1, mostly the reset and soft-reset switches across C1. The C2 switch nodes keep
-1.28 fF to INN (c2p) and 1.41 fF to INP (c2n), which add to C1 while C2 is out, and 17.5 fF to
-their own output, which adds to C2 (and, in high range, to C1 + C2).
+**Figures** (`make pex` and `signoff run signoff/lerix_core.toml` on the layout of the merged
+schematic). 20.975 fF removed, 1.748 fF in each of the 12 units of C1 and C2. Magic's netlist holds
+4438.1 fF of wiring capacitance and the own extraction 4417.1 fF, well over the half that signoff
+requires. What is left between C1's nets in the own extraction is 4.30 fF from INN to OUTP and
+4.61 fF from INP to OUTN, 1.5% of C1, mostly the reset and soft-reset switches across C1. The C2
+switch nodes keep 1.32 fF to INN (c2p) and 1.79 fF to INP (c2n), which add to C1 while C2 is out,
+and 21.5 and 20.8 fF to their own outputs, which add to C2 (and, in high range, to C1 + C2).

@@ -59,29 +59,40 @@ mismatch its output common mode settles more than 5 mV from VCM; the other nine 
 
 ## Drawn core
 
-lerix_core (the OTA with its CMFB, C1, C2, the pseudo-resistors and the reset switches) is drawn by
-layout/lerix_core.tcl from the kit's Magic generators and signed off by
-`signoff run signoff/lerix_core.toml`, which ends SIGNOFF PASS. The figures below come from that
+lerix_core (the OTA with its CMFB, C1, C2, the pseudo-resistors, the reset switches and the
+power-down hold) is drawn by layout/lerix_core.tcl from the kit's Magic generators and signed off
+by `signoff run signoff/lerix_core.toml`, which ends SIGNOFF PASS. The figures below come from that
 run, all on the extracted core.
 
 | Item | Figure |
 |---|---|
-| Size | 164.5 x 247.3 um, lerix_core.area_um2 40668 |
+| Size | 180.6 x 273.2 um, lerix_core.area_um2 49360 |
 | DRC | clean in the kit's KLayout deck and in Magic |
-| LVS | 88 devices and 21 ports match |
+| LVS | 109 devices (parallel ones as one), 64 nets and 21 ports match |
 | MIM plate term removed (own extraction) | 20.975 fF, 1.748 fF in each of 12 units |
-| Wiring capacitance kept | 3782.6 fF of the 3803.6 fF in Magic's netlist |
-| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 34.0 ns at tt, 41.2 ns at ss_cold, 32.2 ns at ff_hot |
+| Wiring capacitance kept | 4417.1 fF of the 4438.1 fF in Magic's netlist |
+| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 33.9 ns at tt, 41.5 ns at ss_cold, 31.8 ns at ff_hot |
 | Planted fault layout_c1_swap (a C1 unit on the wrong output) | caught by LVS |
+
+signoff/lerix.toml simulates the same own extraction in every bench that holds the core. On the
+final layout (`signoff sim signoff/lerix.toml BENCH --corner C`, extracted core):
+
+| Bench and corner | Figure |
+|---|---|
+| reread, ss_cold | 5.620 mV/fC (limit at least 5.6), empty sample -1.00 mV |
+| reread, tt | 6.516 mV/fC, empty sample -1.51 mV |
+| reread, ff_hot | 7.418 mV/fC, empty sample -1.79 mV |
+| stability, tt | 60.40 deg differential (hard reset, limit 60), 57.06 deg common mode; 63.77 and 55.54 deg on the schematic (--schematic) |
+| rise, ss_cold | 42.18 ns (limit 50) |
 
 ![lerix_core](doc/lerix_core.png)
 
 The extracted netlist that every figure uses is the project's own: Magic's capacitance-only
 extraction less the capacitor that Magic adds between the two plates of each MIM unit, which the
-device model already holds (doc/notes/mim-extraction.md). C1 is not resized for it. LVS compares
-the layout with the core's schematics less their estimated wire loads (doc/notes/core-layout.md).
-signoff/lerix.toml still simulates the schematic core; the results above it do not yet come from
-the drawn core.
+device model already holds (doc/notes/mim-extraction.md). C1 is not resized for it. The re-read
+gain at ss_cold is the tight row; what the layout costs there is in
+doc/notes/core-extracted-gain.md. LVS compares the layout with the core's three cells as written
+by `make layout` (doc/notes/core-layout.md).
 
 ## Set-up
 

@@ -35,8 +35,9 @@ BX = 96.15e-9
 CDS_PERIOD = 3 * BX
 CELL_RATIO = 7 / 3
 C1_NOMINAL = 300e-15
+# Latch capacitors as drawn in lerix_latch, Ch with the follower gate
 LATCH_CL = 2e-12
-LATCH_HOLD = 0.2e-12 + 20e-15
+LATCH_HOLD = 0.135e-12 + 20e-15
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|warning from checkvalid|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"singular matrix|unable to (open|find)|could not find|unknown subckt|iteration limit reached", re.I | re.M)

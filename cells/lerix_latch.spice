@@ -18,8 +18,8 @@ XMlsnp xap lsbuf OUTN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.5
 XMlspp xap lsb OUTN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCLp1 lp xap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; CL 2 pF in two plates, top on lp
 XCLp2 lp xap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XChp1 lp VSSA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  ; Ch 0.2 pF
-XChp2 lp VSSA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XChp1 lp VSSA sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65  ; Ch 0.135 pF, sets the gain window's centre on the extracted core
+XChp2 lp VSSA sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 XMlrp lp lrbuf VLR VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; L=0.5 for low leakage while holding
 XMcbnp cbp lsbuf OUTN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcbpp cbp lsb OUTN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,8 +32,8 @@ XMlsnn xan lsbuf OUTP VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.5
 XMlspn xan lsb OUTP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCLn1 ln xan sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLn2 ln xan sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XChn1 ln VSSA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XChn2 ln VSSA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XChn1 ln VSSA sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+XChn2 ln VSSA sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 XMlrn ln lrbuf VLR VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMcbnn cbn lsbuf OUTP VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcbpn cbn lsb OUTP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

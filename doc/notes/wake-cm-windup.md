@@ -1,0 +1,20 @@
+# Common-mode windup in the wake-up hold
+
+**Seen.** In the typ deck at ss_cold (`signoff sim signoff/lerix.toml typ --corner ss_cold
+--schematic`, rerun by hand with the core and bias nodes saved) the outputs sit at 0.67 V for
+the first 300 ns after PD falls, then drop to 0.11 V at 0.8 us and stay there until about
+1.2 us. RS holds the inputs to the outputs, so they follow. When RS opens at 1.4 us the outputs
+are back at VCM, but the inputs are at 0.49 V, and only the pseudo-resistor (R.C1 near 38 us at
+ss_cold) brings them back. At tt the same dip reaches 0.15 V and the inputs are back before RS
+opens.
+
+**Cause.** The CMFB diode is cascoded by VCASN, which rises slowly (about 10 uA into the OTA's
+cascode gates, 0.5 us at ss_cold). While VCASN is low the diode does not conduct, the CMFB pairs
+drive its node to 1.5 V, and the slow sinks' gate behind the RC lag follows to 1.19 V. Once VCASN
+is up, the sinks carry far more than the folding nodes supply and pull the outputs down until the
+lag discharges. A faster VCASP alone (5 uA into the VCASP sink's gate) changed nothing, and a lag
+four times shorter brought the outputs back by 1.0 us but took the common-mode margin to 44 deg.
+
+**Open.** The wake, rise, gain and pattern rows are met with it. The fix is a cascode gate for the
+CMFB diode that is up before the CMFB tails, or a wake-up hold that lasts until the common mode is
+back; both are listed in signoff/pending.

@@ -20,7 +20,7 @@ typ: build
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt -j $(JOBS)
 
 corners: build
-	$(SIGNOFF) sim $(CONFIG) channel reread rise droop powerdown stability startup --samples 0 -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) channel reread rise droop powerdown stability startup prbias --samples 0 -j $(JOBS)
 
 mc: build
 	$(SIGNOFF) sim $(CONFIG) reread wake droop -j $(JOBS)

@@ -110,15 +110,15 @@ Two commands do all the set-up and checking:
 The project needs `signoff`, the sign-off command installed on the design machines. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
 item is listed in `signoff/pending`. The benches also need ngspice 45 with XSPICE d_cosim and
-`ngspice vlnggen`, Verilator 5, Icarus Verilog, Yosys, the SKY130 kit under `PDK_ROOT`, and
-Python 3.11 with numpy, scipy, pytest and matplotlib.
+`ngspice vlnggen`, Verilator 5, Icarus Verilog, Yosys, Magic, Netgen and KLayout for the drawn
+core, the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and matplotlib.
 
 ## Make targets
 
 | Target | Runs |
 |---|---|
 | `make typ` | typ bench at tt |
-| `make corners` | channel, reread, rise, droop, powerdown, stability and startup at their corners |
+| `make corners` | channel, reread, rise, droop, powerdown, stability, startup and prbias at their corners |
 | `make mc` | the mismatch benches (reread and wake at tt, droop at ff_hot, 10 fixed seeds) |
 | `make wake` | wake bench at every corner |
 | `make enc CD=10p` | the noise estimate at 27 and 85 C, with the strip capacitance given |
@@ -126,6 +126,7 @@ Python 3.11 with numpy, scipy, pytest and matplotlib.
 | `make layout` | build/gds/lerix_core.gds from layout/lerix_core.tcl (Magic, about 5 s), and the LVS schematic |
 | `make pex` | the core's own extraction, build/pex/lerix_core.spice: Magic's netlist less the MIM plate term (about 6 s) |
 | `make layout-picture` | doc/lerix_core.png from the built GDS |
+| `make crossings` | the block benches at the crossings (crossings/lerix_crossings.toml), written to doc/notes/crossings.md; not part of CI |
 | `make model`, `make logic`, `make flow` | not built yet; each fails and names `signoff/pending` |
 
 ## Repository
@@ -138,5 +139,6 @@ Python 3.11 with numpy, scipy, pytest and matplotlib.
 | `layout/` | lerix_core.tcl, the Magic script that draws the core, and picture.py for its PNG |
 | `lerix/` | Python measurement and noise code, and mimfix.py, the core's own extraction |
 | `signoff/` | lerix.toml, lerix_core.toml (the drawn core), the locked limits, and the pending list |
+| `crossings/` | the configuration that runs the block benches at the crossings, outside CI |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, the controller testbench in `tests/logic/` |
 | `doc/` | design_review.rst and the design notes in `doc/notes/` |

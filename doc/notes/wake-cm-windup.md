@@ -12,8 +12,15 @@ opens.
 cascode gates, 0.5 us at ss_cold). While VCASN is low the diode does not conduct, the CMFB pairs
 drive its node to 1.5 V, and the slow sinks' gate behind the RC lag follows to 1.19 V. Once VCASN
 is up, the sinks carry far more than the folding nodes supply and pull the outputs down until the
-lag discharges. A faster VCASP alone (5 uA into the VCASP sink's gate) changed nothing, and a lag
-four times shorter brought the outputs back by 1.0 us but took the common-mode margin to 44 deg.
+lag discharges.
+
+**Tried.** A faster VCASP alone (5 uA into the VCASP sink's gate) changed nothing. A lag four times
+shorter brought the outputs back by 1.0 us but took the common-mode margin to 44 deg (scratch
+stability runs at ss_cold). A VCASN source four times stronger, with its replica scaled to the same
+density, moved the dip to 0.6 us and brought the inputs back to within 30 mV of VCM before RS
+opens, but left a slow differential drift after the soft reset that took the ss_cold wake figure
+to 2.05 us (`signoff sim signoff/lerix.toml wake --corner ss_cold`, extracted core). None of the
+three was kept.
 
 **Open.** The wake, rise, gain and pattern rows are met with it. The fix is a cascode gate for the
 CMFB diode that is up before the CMFB tails, or a wake-up hold that lasts until the common mode is

@@ -20,8 +20,15 @@ stability runs at ss_cold). A VCASN source four times stronger, with its replica
 density, moved the dip to 0.6 us and brought the inputs back to within 30 mV of VCM before RS
 opens, but left a slow differential drift after the soft reset that took the ss_cold wake figure
 to 2.05 us (`signoff sim signoff/lerix.toml wake --corner ss_cold`, extracted core). None of the
-three was kept.
+three was kept. A wake-up hold of 12 BX instead of 10 (the controller's NWAKE) gave 2.15 us there
+and was not kept either.
 
-**Open.** The wake, rise, gain and pattern rows are met with it. The fix is a cascode gate for the
-CMFB diode that is up before the CMFB tails, or a wake-up hold that lasts until the common mode is
-back; both are listed in signoff/pending.
+**On the drawn core.** On the extracted core the same windup fails the wake row at ss_cold:
+2.72 us against 2 us (`signoff sim signoff/lerix.toml wake --corner ss_cold`). The common mode is
+back within its band by 1.5 us, but the differential output drifts by about 2.5 mV over the next
+3 us, as the inputs return to VCM through the two pseudo-resistors, whose drawn halves differ by
+a fraction of a femtofarad. At tt the figure is 1.67 us, in all ten mismatch samples too.
+
+**Open.** The rise, gain and pattern rows are met with it. The fix is in the OTA: a cascode gate
+for the CMFB diode that is up before the CMFB tails, or a clamp on the CMFB diode node. The wake
+row at ss_cold stands in signoff/pending.

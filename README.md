@@ -75,15 +75,16 @@ run, all on the extracted core.
 | Planted fault layout_c1_swap (a C1 unit on the wrong output) | caught by LVS |
 
 signoff/lerix.toml simulates the same own extraction in every bench that holds the core. On the
-final layout (`signoff sim signoff/lerix.toml BENCH --corner C`, extracted core):
+final layout, with the 0.135 pF hold capacitor that centres the gain window
+(`signoff sim signoff/lerix.toml BENCH --corner C --samples 0`, extracted core):
 
 | Bench and corner | Figure |
 |---|---|
-| reread, ss_cold | 5.620 mV/fC (limit at least 5.6), empty sample -1.00 mV |
-| reread, tt | 6.516 mV/fC, empty sample -1.51 mV |
-| reread, ff_hot | 7.418 mV/fC, empty sample -1.79 mV |
-| stability, tt | 60.40 deg differential (hard reset, limit 60), 57.06 deg common mode; 63.77 and 55.54 deg on the schematic (--schematic) |
-| rise, ss_cold | 42.18 ns (limit 50) |
+| reread, ss_cold | 5.834 mV/fC (limit at least 5.6), empty sample -1.19 mV |
+| reread, tt | 6.742 mV/fC, empty sample -1.66 mV |
+| reread, ff_hot | 7.658 mV/fC (limit at most 7.9), empty sample -1.81 mV |
+| stability, tt | 60.40 deg differential (wake-up hold, limit 60), 57.06 deg common mode; 63.77 and 55.54 deg on the schematic (--schematic) |
+| rise, ss_cold | 42.89 ns (limit 50) |
 
 ![lerix_core](doc/lerix_core.png)
 

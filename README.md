@@ -21,41 +21,44 @@ lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR WL[31:0
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lerix.toml`, the run that CI makes, and every
-one is from the schematic: lerix.toml does not list the drawn core yet, so nothing there is
-extracted. Worst is the worst value over the row's corners (and mismatch samples where it has
-them); a missed or unmeasured row stands in `signoff/pending` with its reason. The last verdict was SIGNOFF OPEN.
+The figures below come from the clean-clone run of `.ci/run`, which runs `signoff run
+signoff/lerix.toml` with the drawn core simulated from its own extraction (Magic's netlist less the
+MIM plate term, see below). lerix_bias, lerix_latch and lerix_cell are simulated from their
+schematics. Worst is the value nearest the limit over the row's corners (and mismatch samples where
+it has them), and the margin is its distance from the limit. That run ended SIGNOFF PASS on
+lerix_core.toml and SIGNOFF FAIL on lerix.toml, because the planted bias fault aimed at the wake
+row could catch nothing while that row already missed at ss_cold. The same fault is now also aimed
+at the startup row, and its wake entry stands in `signoff/pending` with the other misses.
 
-| Row | Limit | Worst | Unit | Where | Status |
+| Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| Whole circuit: 4 fC written and re-read, differential output step | at least 22.4, at most 31.6 | 27.041 | mV | tt | met on the schematic |
-| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 | 0.054832 | fC | ff_hot | met on the schematic |
-| Active power, all transistor supplies | at most 1.5 | 1.3603 | mW | tt | met on the schematic |
-| ENC with a 10 pF strip, estimate from the extracted OTA | at most 2000 | 1637 | e | tt temp=85 | met on the schematic |
-| ENC with a 10 pF strip, stretch | at most 1500 | 1637 | e | tt temp=85 | missed on the schematic (stretch) |
-| Preamplifier 10 to 90% rise for 4 fC | at most 50 | 38.3 | ns | ss_cold | met on the schematic |
-| Re-read gain, differential, C1 only in re-read | at least 5.6, at most 7.9 | 7.7421 | mV/fC | ff_hot | met on the schematic |
-| Re-read gain over mismatch samples | at least 5.6, at most 7.9 | 6.8883 | mV/fC | tt sample 5 | met on the schematic |
-| Stored-sample droop over 3.1 us after 20 fC, other cells at full scale, input-referred | at most 1000 | 1.2625 | e | ff_hot | met on the schematic |
-| Stored-sample droop over mismatch samples | at most 1000 | 1.2793 | e | ff_hot sample 7 | met on the schematic |
-| Wake-up from power-down to within 1 mV of the settled differential output | at most 2 | 1.6671 | us | ss_cold | met on the schematic |
-| Wake-up over mismatch samples | at most 2 | 4.167 | us | tt sample 9 | missed on the schematic |
-| Analog power-down current, clock stopped | at most 2 | 0.036625 | uA | ff_hot | met on the schematic |
-| Preamplifier loop phase margin, worst of write, re-read and reset | at least 60 | 65.433 | deg | tt | met on the schematic |
-| Common-mode loop phase margin | at least 45 | 54.085 | deg | tt | met on the schematic |
-| Bias reference reaches half its design current after power-up and after power-down | at most 1 | 0.017427 | us | ss_cold | met on the schematic |
-| Model re-read gain against the transistors | at most 3 | - | % | - | not measured |
-| Nonlinearity over +-20 fC on the model, share of full scale | at most 1 | - | % | - | not measured (stretch) |
-| Controller self-checking bench around the model, failures | at most 0 | - |  | - | not measured |
-| Controller reset test in Icarus, unknown outputs | at most 0 | - |  | - | not measured |
-| Controller routed on sky130_fd_sc_hd, router violations | at most 0 | - |  | - | not measured |
-| Controller worst setup slack at slow and fast corners, 5% derate | at least 0 | - | ns | - | not measured |
-| Controller worst hold slack at slow and fast corners, 5% derate | at least 0 | - | ns | - | not measured |
-| High range: an empty sample re-read after a 20 fC re-read, input-referred | at most 0.4 | 0.044469 | fC | tt | met on the schematic |
+| Whole circuit: 4 fC written and re-read, differential output step | 22.4 to 31.6 mV | 25.38 mV | tt | 13% | extracted core |
+| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 fC | 0.066 fC | tt | 83% | extracted core |
+| Active power, all transistor supplies | at most 1.5 mW | 1.361 mW | tt | 9.3% | extracted core |
+| ENC with a 10 pF strip, estimate | at most 2000 e | 1595 e | tt, 85 C (1449 e at 27 C) | 20% | extracted core |
+| ENC with a 10 pF strip, stretch | at most 1500 e | 1595 e | tt, 85 C | missed (stretch) | extracted core |
+| Preamplifier 10 to 90% rise for 4 fC | at most 50 ns | 42.89 ns | ss_cold | 14% | extracted core |
+| Re-read gain, differential | 5.6 to 7.9 mV/fC | 7.658 mV/fC | ff_hot (5.834 at ss_cold) | 3.1% | extracted core |
+| Re-read gain over 10 mismatch samples | 5.6 to 7.9 mV/fC | met | tt | | extracted core |
+| Stored-sample droop, input-referred | at most 1000 e | 1.27 e | ff_hot | 99% | extracted core |
+| Stored-sample droop over 10 mismatch samples | at most 1000 e | met | ff_hot | | extracted core |
+| Wake-up to within 1 mV of the settled differential output | at most 2 us | 2.725 us | ss_cold | **missed** | extracted core |
+| Wake-up over 10 mismatch samples | at most 2 us | 1.667 us | tt, every sample | 17% | extracted core |
+| Analog power-down current, clock stopped | at most 2 uA | 0.040 uA | ff_hot | 98% | extracted core |
+| Preamplifier loop phase margin, every switch state | at least 60 deg | 60.40 deg | tt, wake-up hold | 0.7% | extracted core |
+| Common-mode loop phase margin, every switch state | at least 45 deg | 51.54 deg | ss_cold | 15% | extracted core |
+| Bias reference start, after power-up and power-down | at most 1 us | 0.017 us | ss_cold | 98% | schematic bias |
+| Pseudo-resistor R.C1 (own row) | 10 to 50 us | 39.18 us | ss_cold (13.09 at ff_hot) | 22% | extracted core |
+| High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | met | tt | | extracted core |
+| Output common mode before writing resumes, typ (own row) | at most 5 mV | met | tt | | extracted core |
+| Output common mode before writing resumes, pattern (own row) | at most 5 mV | met | every corner | | extracted core |
+| Model, logic and flow rows | | not measured | | | not built yet |
 
-The wake mismatch row misses in one of its ten samples: sample 9 takes 4.17 us, because with
-mismatch its output common mode settles more than 5 mV from VCM; the other nine settle in 1.28 to
-1.67 us. The high-range row is the project's own (a design-review case), not one of the specification's.
+The rows marked met without a figure passed in that run, whose log keeps only the failing items;
+their figures were not kept. The wake row misses at ss_cold: the common-mode loop winds up in the
+wake-up hold, and on the drawn core the slow return of the inputs turns into a differential drift
+(doc/notes/wake-cm-windup.md). The differential margin of 60.4 deg is the wake-up hold's, where
+the loop crosses near 48 MHz with the strip on the outputs through RS.
 
 ## Drawn core
 

@@ -49,13 +49,16 @@ at the startup row, and its wake entry stands in `signoff/pending` with the othe
 | Common-mode loop phase margin, every switch state | at least 45 deg | 51.54 deg | ss_cold | 15% | extracted core |
 | Bias reference start, after power-up and power-down | at most 1 us | 0.017 us | ss_cold | 98% | schematic bias |
 | Pseudo-resistor R.C1 (own row) | 10 to 50 us | 39.18 us | ss_cold (13.09 at ff_hot) | 22% | extracted core |
-| High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | met | tt | | extracted core |
-| Output common mode before writing resumes, typ (own row) | at most 5 mV | met | tt | | extracted core |
+| High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.223 fC | tt | 44% | extracted core, `signoff sim` |
+| Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.53 mV | tt | 89% | extracted core, `signoff sim` |
 | Output common mode before writing resumes, pattern (own row) | at most 5 mV | met | every corner | | extracted core |
 | Model, logic and flow rows | | not measured | | | not built yet |
 
 The rows marked met without a figure passed in that run, whose log keeps only the failing items;
-their figures were not kept. The wake row misses at ss_cold: the common-mode loop winds up in the
+their figures were not kept. The two rows marked `signoff sim` were rerun on the same commit with
+`signoff sim signoff/lerix.toml hirange typ`. The high-range figure is 0.005 fC on the schematic:
+on the drawn core c2p and c2n keep 17.5 fF each to their own output, which a re-read in high range
+does not cancel fully. The wake row misses at ss_cold: the common-mode loop winds up in the
 wake-up hold, and on the drawn core the slow return of the inputs turns into a differential drift
 (doc/notes/wake-cm-windup.md). The differential margin of 60.4 deg is the wake-up hold's, where
 the loop crosses near 48 MHz with the strip on the outputs through RS.

@@ -56,9 +56,9 @@ at the startup row, and its wake entry stands in `signoff/pending` with the othe
 
 The rows marked met without a figure passed in that run, whose log keeps only the failing items;
 their figures were not kept. The two rows marked `signoff sim` were rerun on the same commit with
-`signoff sim signoff/lerix.toml hirange typ`. The high-range figure is 0.005 fC on the schematic:
-on the drawn core c2p and c2n keep 17.5 fF each to their own output, which a re-read in high range
-does not cancel fully. The wake row misses at ss_cold: the common-mode loop winds up in the
+`signoff sim signoff/lerix.toml hirange typ`. The high-range figure is 0.005 fC on the schematic
+and 0.223 fC on the drawn core; the cause is not traced yet (on the drawn core c2p and c2n keep
+17.5 fF each to their own output). The wake row misses at ss_cold: the common-mode loop winds up in the
 wake-up hold, and on the drawn core the slow return of the inputs turns into a differential drift
 (doc/notes/wake-cm-windup.md). The differential margin of 60.4 deg is the wake-up hold's, where
 the loop crosses near 48 MHz with the strip on the outputs through RS.

@@ -32,3 +32,19 @@ a fraction of a femtofarad. At tt the figure is 1.67 us, in all ten mismatch sam
 **Open.** The rise, gain and pattern rows are met with it. The fix is in the OTA: a cascode gate
 for the CMFB diode that is up before the CMFB tails, or a clamp on the CMFB diode node. The wake
 row at ss_cold stands in signoff/pending.
+
+**Fifth attempt, not yet landed.** Two changes together take the windup out in scratch runs of
+the wake deck and on a drawn core built from them (`signoff sim signoff/lerix.toml wake`,
+extracted): (1) the CMFB diode without its VCASN cascode, at W=7.5 um instead of 8 um so that
+its 0.45 V higher drain does not shift the output common mode (8 um gave 15 to 22 mV high,
+7 um 13 to 24 mV low, 7.5 um within 2 mV at ss_cold, tt and ff_hot); (2) the VCASP sink's gate
+fed by one 10 uA VBP unit into a 1:1 diode (W=80 L=2) instead of 1 uA, so VCASP is down 0.2 us
+after PD falls instead of 0.9 us at ss_cold. Figures on the extracted core: wake 1.667 us at
+ss_cold (was 2.72), 1.667 us at tt in all ten samples, 1.186 us at ff_hot; stability 60.84 /
+60.34 / 61.06 deg differential and 50.4 / 56.9 / 59.9 deg common mode at ss_cold / tt / ff_hot;
+typ 25.36 mV, power 1.376 mW, cm_quiet_typ 0.14 mV; startup 0.017 us at ss_cold. Holding VCASP
+low during power-down instead of high gave the same wake figures but drew 20 uA in power-down at
+ff_hot (the VCASP replica conducts), so the clamp stays high. Still to do before it lands: the
+layout table (drop Xota.XMcdc, XMcd 7.5 um with drain on cmfb), the two fault patches whose
+context holds the changed lines, the powerdown figure with the high clamp, two of ten ss_cold
+mismatch samples at 3.40 us (the wake_mismatch row is judged at tt), and a clean-clone CI run.

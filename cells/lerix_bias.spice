@@ -55,11 +55,11 @@ XMlrs VLR VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=
 * VCASP
 XMpt load VCASP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; triode, 0.26 to 0.54 V across the OTA loads
 XMprep VCASP VCASP load VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; one 8 um OTA cascode finger at its density
-XMpsink VCASP lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=80 L=2 nf=20 ad=12.2 as=12.2 pd=90.1 ps=90.1  ; weak inversion, VCASP falls to 0.06 V at ss_cold
+XMpsink VCASP lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=80 L=2 nf=20 ad=12.2 as=12.2 pd=90.1 ps=90.1  ; 10 uA from XMidio at its density, weak inversion, VCASP falls to 0.06 V at ss_cold
 
 * VCASP sink gate
-XMisrc lowgate VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 uA
-XMidio lowgate lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9  ; 1 uA, ten times in the VCASP sink
+XMisrc lowgate VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one VBP unit, 10 uA: charges the sink's gate in 0.2 us after PD falls (1 uA took 0.9 us at ss_cold)
+XMidio lowgate lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=80 L=2 nf=20 ad=12.2 as=12.2 pd=90.1 ps=90.1  ; 10 uA, 1:1 with the VCASP sink
 
 * IPR
 XMprsrc prgate VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 uA

@@ -72,9 +72,11 @@ XRdg1 ct1a ct1b VSSA sky130_fd_pr__res_high_po w=0.35 l=40  ; about 37 kOhm, gm.
 XRdg2 ct2a ct2b VSSA sky130_fd_pr__res_high_po w=0.35 l=40
 
 * CMFB diode
-* Cascoded by VCASN so that it matches the sinks' drain bias, and degenerated like them
-XMcdc cmfb VCASN cmr VSSA sky130_fd_pr__nfet_01v8 W=50 L=2 nf=12 ad=7.25 as=7.25 pd=53.48 ps=53.48
-XMcd cmr cmfb rd VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Degenerated like the sinks but not cascoded: a VCASN cascode here winds the CMFB node up to
+* 1.5 V while VCASN rises after PD falls (doc/notes/wake-cm-windup.md). Its drain then sits
+* about 0.45 V above the sinks' drains, so it is 7.5 um rather than 8 um: 8 um left the output
+* common mode 15 to 22 mV above VCM, 7 um 13 to 24 mV below, 7.5 um within 2 mV at every corner
+XMcd cmfb cmfb rd VSSA sky130_fd_pr__nfet_01v8_lvt W=7.5 L=0.5 nf=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 XRd1 rd rd1 VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
 XRd2 rd1 VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
 

@@ -27,8 +27,7 @@ array set dev {
   Xota.XMca2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct1b VDDA}}
   Xota.XMcb1    {pfet_01v8_lvt  40    0.5  4   {cmx OUTN ct2a VDDA}}
   Xota.XMcb2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct2b VDDA}}
-  Xota.XMcdc    {nfet_01v8      50    2    12  {cmfb VCASN cmr VSSA}}
-  Xota.XMcd     {nfet_01v8_lvt  8     0.5  2   {cmr cmfb rd VSSA}}
+  Xota.XMcd     {nfet_01v8_lvt  7.5   0.5  2   {cmfb cmfb rd VSSA}}
   Xota.XMcx     {nfet_01v8_lvt  8     0.5  2   {cmx cmx rx VSSA}}
   Xota.XRfn1    {res_high_po_1p41  1.41  9.64  {rfn VSSA VSSA}}
   Xota.XRfn2    {res_high_po_1p41  1.41  9.64  {rfn VSSA VSSA}}
@@ -133,7 +132,7 @@ set rows {
   {Xota.XRfn1 Xota.XRfn2 Xota.XRfn3 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5
     Xota.XRsp5 Xota.XRsp4 Xota.XRsp3 Xota.XRsp2 Xota.XRsp1 Xota.XRfp3 Xota.XRfp2 Xota.XRfp1
     Xota.XRd1 Xota.XRd2 Xota.XRx1 Xota.XRx2 Xota.XRdg1 Xota.XRdg2 Xota.XRlag}
-  {Xota.XMfn Xota.XMsn Xota.XMsp Xota.XMfp Xota.XMcdc Xota.XMcd Xota.XMcx}
+  {Xota.XMfn Xota.XMsn Xota.XMsp Xota.XMfp Xota.XMcd Xota.XMcx}
   {Xota.XMncn Xota.XMncp}
   {Xota.XMpln Xota.XMpcn Xota.XMtail/2 Xota.XMtail/2 Xota.XMpcp Xota.XMplp
     Xota.XMct1a Xota.XMct1b Xota.XMct2b Xota.XMct2a}
@@ -155,7 +154,7 @@ set ports {INP INN OTAP OTAN OUTP OUTN VCM PD IS CS RS SOFT VBP VBN VCASP VCASN 
 # beside them; VDDA and VSSA shield the inputs from the outputs; c2p and c2n, which follow the
 # outputs while C2 is out, run beside the outputs, away from the inputs. IPR, the pseudo-resistors'
 # gate, has no partner and runs between the inputs, where it sees both halves alike.
-set order {IS CS RS SOFT PD isg isb csg csb rsg rsb rsm sfg sfb pdg pdb cmx cmr slow rd rd1 rx rx1 tail
+set order {IS CS RS SOFT PD isg isb csg csb rsg rsb rsm sfg sfb pdg pdb cmx slow rd rd1 rx rx1 tail
   cmfb VBP prs VCM VCASP VDDD
   ct1b ct1a rsp rfp pp fp dp OTAP c2p OUTP VDDA prn prn1 prn2 prn3 INP IPR INN prp3 prp2 prp1 prp VSSA
   OUTN c2n OTAN dn fn pn rfn rsn ct2a ct2b VSSD VCASN VBN}

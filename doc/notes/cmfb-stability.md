@@ -12,9 +12,10 @@ pole.
 
 **Fix.** All of the sink current is now steered by the CMFB, in a small fast share on the diode
 node and a large slow share behind an RC lag (a long res_high_po). The fast loop sees only the small
-devices and keeps its phase, while the slow share holds the common mode at DC. The CMFB diode is
+devices and keeps its phase, while the slow share holds the common mode at DC. The CMFB diode was
 cascoded by VCASN like the sinks and degenerated like them, and the sense-side drains get a
-matching dummy load. In the signoff run of lerix.toml the common-mode margin is 54.1 to 54.8 deg
+matching dummy load. (The cascode was later removed, because it wound the CMFB node up in the
+wake-up hold: doc/notes/wake-cm-windup.md.) In the signoff run of lerix.toml the common-mode margin is 54.1 to 54.8 deg
 and the differential margin 65.4 to 66.4 deg over the three corners, and the wake figure is 0.61
 to 1.67 us. With mismatch one sample of ten still settles outside the 5 mV band (listed in
 signoff/pending).

@@ -12,7 +12,7 @@ FIGURES = {
     "reread": [("gain_mv_fc", "gain")],
     "droop": [("droop_e", "droop")],
     "startup": [("start_us", "startup")],
-    "prbias": [("rc1_us", "pr_rc1")],
+    "prbias": [("rc1_us", "prbias_rc")],
 }
 
 PRINTED = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)\s*$")
@@ -74,7 +74,9 @@ def table(runs, rows):
         if not any(key[0] == bench for key in runs):
             continue
         for figure, row in figures:
-            low, high, unit = rows.get(row, (None, None, ""))
+            if row not in rows:
+                raise CrossingError(f"row {row} of {bench}.{figure} is in no limits file")
+            low, high, unit = rows[row]
             bound = " ".join(part for part in (f"at least {low}" if low is not None else "",
                                                 f"at most {high}" if high is not None else "") if part)
             cells = []

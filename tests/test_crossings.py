@@ -45,6 +45,13 @@ def test_table_lists_misses_and_missing_values():
     assert not any("ss_hot" in miss for miss in misses)
 
 
+def test_row_without_limits_fails(tmp_path):
+    bare = tmp_path / "limits.toml"
+    bare.write_text('[[spec]]\nname = "stability"\nmin = 60\nunit = "deg"\n')
+    with pytest.raises(CrossingError, match="stability_cm"):
+        table(collect(CASES / "crossings"), limits([bare]))
+
+
 def test_garbled_value_fails():
     with pytest.raises(CrossingError, match="no number"):
         parse("rise_ns = fifty\n", {"rise_ns"})

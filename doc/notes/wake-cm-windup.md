@@ -45,3 +45,9 @@ stability 60.84 / 60.34 / 61.06 deg differential and 50.36 / 56.88 / 59.91 deg c
 ss_cold / tt / ff_hot; typ 25.35 mV, power 1.376 mW and output common mode 0.14 mV peak to peak
 at tt. The planted bias fault aimed at the wake row can catch it again, since the row is met
 without it.
+
+In the typ run at tt (`signoff sim signoff/lerix.toml typ --corner tt`, rerun by hand with the core
+and bias nodes saved) the outputs, with the inputs through RS, now rise to 1.4 V between 0.4 and
+0.9 us while the biases come up, pass VCM (0.6 V) at 1.05 us, undershoot to 571 mV at 1.1 us and
+are within 10 mV of VCM by 1.3 us, before RS opens at 1.4 us. After that the output common mode stays within 589 to 724 mV in the write spikes of each
+BX and is flat late in every BX; no ringing was seen.

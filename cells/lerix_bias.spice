@@ -40,7 +40,7 @@ XCkick kickb VSSA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * VCASN
 XMnsrc VCASN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnrep VCASN VCASN fold VSSA sky130_fd_pr__nfet_01v8 W=25 L=2 nf=5 ad=2.17 as=2.17 pd=15.9 ps=15.9  ; OTA cascode density, about 0.4 uA/um
+XMnrep VCASN VCASN fold VSSA sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=5 ad=1.09 as=1.09 pd=10.9 ps=10.9  ; OTA cascode density, about 0.8 uA/um
 * A triode device on a res_high_po ladder sets the fold level, like the OTA's degenerated sinks
 XMnt1 fold VCASN foldmid VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRnr1 foldmid fr1 VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
@@ -49,7 +49,7 @@ XRnr3 fr2 fr3 VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
 XRnr4 fr3 VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
 
 * VLR
-XMlrf VDDA VCASN VLR VSSA sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6  ; replica density, so VLR sits at the fold level
+XMlrf VDDA VCASN VLR VSSA sky130_fd_pr__nfet_01v8 W=6.25 L=2 nf=1 ad=0.73 as=0.73 pd=13.1 ps=13.1  ; replica density, so VLR sits at the fold level
 XMlrs VLR VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 5 uA, about 10 kOhm out
 
 * VCASP

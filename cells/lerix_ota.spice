@@ -41,9 +41,11 @@ XRsp4 rsp VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
 XRsp5 rsp VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
 
 * NMOS cascodes
-* Wide for a low folding-node impedance at about 0.4 uA/um; VCASN comes from a replica at this density
-XMncn OUTN VCASN fn VSSA sky130_fd_pr__nfet_01v8 W=100 L=2 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-XMncp OUTP VCASN fp VSSA sky130_fd_pr__nfet_01v8 W=100 L=2 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+* About 0.8 uA/um. Their gate capacitance sets the folding-node pole: at 100 um the differential
+* margin fell to 56.7 deg at ss, 85 C, 1.62 V (doc/notes/crossing-margin.md). VCASN comes from a
+* replica at this density.
+XMncn OUTN VCASN fn VSSA sky130_fd_pr__nfet_01v8 W=50 L=2 nf=25 ad=7.54 as=7.54 pd=61.54 ps=61.54
+XMncp OUTP VCASN fp VSSA sky130_fd_pr__nfet_01v8 W=50 L=2 nf=25 ad=7.54 as=7.54 pd=61.54 ps=61.54
 
 * PMOS cascodes
 XMpcn OUTN VCASP pn VDDA sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.6 as=4.6 pd=35 ps=35

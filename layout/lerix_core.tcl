@@ -13,8 +13,8 @@ array set dev {
   Xota.XMsn     {nfet_01v8_lvt  80    0.5  20  {fn slow rsn VSSA}}
   Xota.XMfp     {nfet_01v8_lvt  48    0.5  12  {fp cmfb rfp VSSA}}
   Xota.XMsp     {nfet_01v8_lvt  80    0.5  20  {fp slow rsp VSSA}}
-  Xota.XMncn    {nfet_01v8      100   2    25  {OTAN VCASN fn VSSA}}
-  Xota.XMncp    {nfet_01v8      100   2    25  {OTAP VCASN fp VSSA}}
+  Xota.XMncn    {nfet_01v8      50    2    25  {OTAN VCASN fn VSSA}}
+  Xota.XMncp    {nfet_01v8      50    2    25  {OTAP VCASN fp VSSA}}
   Xota.XMpcn    {pfet_01v8      32    1    4   {OTAN VCASP pn VDDA}}
   Xota.XMpcp    {pfet_01v8      32    1    4   {OTAP VCASP pp VDDA}}
   Xota.XMpln    {pfet_01v8      16    1    4   {pn VBP VDDA VDDA}}

@@ -55,9 +55,9 @@ BX and is flat late in every BX; no ringing was seen.
 **Left open.** With mismatch, the output common mode settles up to 30 mV from VCM. At tt its
 final level over the ten samples ran from -29.5 to +7.7 mV (sigma 11.6 mV), against -26.1 to
 +3.8 mV with the cascoded diode, so sample 1 sits 0.5 mV inside the 30 mV bound within which the
-wake bench gives a figure at all. The CMFB pairs' source degeneration divides their
-transconductance by about 3, so the diode and sink offsets reach the output common mode about
-three times larger. At ss_cold, which the wake_mismatch row does not cover, two of the ten samples
+wake bench gives a figure at all. This is not traced yet. A likely cause is the CMFB pairs'
+source degeneration, which divides their transconductance by about 3, so that the offsets of the
+diode and the sinks reach the output common mode about three times larger. At ss_cold, which the wake_mismatch row does not cover, two of the ten samples
 gave 3.40 and 3.21 us (`signoff sim signoff/lerix.toml wake --corner ss_cold --samples 10`,
 extracted core, before the NMOS cascodes went to 50 um): once writing resumes, the differential
 output at the end of each BX moves by up to 2 mV from one cell to the next as each cell is first

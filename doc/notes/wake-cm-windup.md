@@ -43,14 +43,16 @@ Figures on the extracted core (`signoff sim signoff/lerix.toml BENCH --corner C`
 at ss_cold (was 2.72), 1.667 us at tt, 1.186 us at ff_hot; power-down 0.041 uA at ff_hot;
 stability 60.84 / 60.34 / 61.06 deg differential and 50.36 / 56.88 / 59.91 deg common mode at
 ss_cold / tt / ff_hot; typ 25.35 mV, power 1.376 mW and output common mode 0.14 mV peak to peak
-at tt. The planted bias fault aimed at the wake row can catch it again, since the row is met
-without it.
+at tt. These figures predate the narrower NMOS cascodes (doc/notes/crossing-margin.md); with them
+the wake figure is 1.667 us at ss_cold, tt and ff_hot alike. The planted bias fault aimed at the
+wake row can catch it again, since the row is met without it.
 
 In the typ run at tt (`signoff sim signoff/lerix.toml typ --corner tt`, rerun by hand with the core
-and bias nodes saved) the outputs, with the inputs through RS, now rise to 1.4 V between 0.4 and
-0.9 us while the biases come up, pass VCM (0.6 V) at 1.05 us, undershoot to 571 mV at 1.1 us and
-are within 10 mV of VCM by 1.3 us, before RS opens at 1.4 us. After that the output common mode stays within 589 to 724 mV in the write spikes of each
-BX and is flat late in every BX; no ringing was seen.
+and bias nodes saved, on the final cells with 50 um NMOS cascodes) the outputs, with the inputs
+through RS, now rise to 1.38 V at 0.72 us while the biases come up, pass VCM (0.6 V) near 1.05 us,
+undershoot to 565 mV at 1.15 us and are within 12 mV of VCM by 1.39 us, when RS opens. After that
+the output common mode stays within 589 to 729 mV in the write spikes of each BX and is flat late
+in every BX; no ringing was seen.
 
 **Left open.** With mismatch, the output common mode settles up to 30 mV from VCM. At tt its
 final level over the ten samples ran from -29.5 to +7.7 mV (sigma 11.6 mV), against -26.1 to

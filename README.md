@@ -21,47 +21,58 @@ lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR WL[31:0
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run`, which runs `signoff run
-signoff/lerix.toml` with the drawn core simulated from its own extraction (Magic's netlist less the
-MIM plate term, see below). lerix_bias, lerix_latch and lerix_cell are simulated from their
-schematics. Worst is the value nearest the limit over the row's corners (and mismatch samples where
-it has them), and the margin is its distance from the limit. That run ended SIGNOFF PASS on
-lerix_core.toml and SIGNOFF FAIL on lerix.toml, because the planted bias fault aimed at the wake
-row could catch nothing while that row already missed at ss_cold. The same fault is now also aimed
-at the startup row, and its wake entry stands in `signoff/pending` with the other misses.
+The figures below come from a clean-clone run of `.ci/run` on these cells (35 min 53 s on 8
+cores), which runs `signoff run signoff/lerix.toml` with the drawn core simulated from its own
+extraction (Magic's netlist less the MIM plate term, see below). lerix_bias, lerix_latch and
+lerix_cell are simulated from their schematics. Worst is the value nearest the limit over the row's
+corners (and mismatch samples where it has them), and the margin is its distance from the limit.
+That run ended SIGNOFF PASS on lerix_core.toml and SIGNOFF OPEN on lerix.toml, where only the
+model, logic and flow rows, which are not built yet, stand in `signoff/pending`. All four planted
+faults were caught.
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| Whole circuit: 4 fC written and re-read, differential output step | 22.4 to 31.6 mV | 25.38 mV | tt | 13% | extracted core |
-| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 fC | 0.066 fC | tt | 83% | extracted core |
-| Active power, all transistor supplies | at most 1.5 mW | 1.361 mW | tt | 9.3% | extracted core |
-| ENC with a 10 pF strip, estimate | at most 2000 e | 1595 e | tt, 85 C (1449 e at 27 C) | 20% | extracted core |
-| ENC with a 10 pF strip, stretch | at most 1500 e | 1595 e | tt, 85 C | missed (stretch) | extracted core |
-| Preamplifier 10 to 90% rise for 4 fC | at most 50 ns | 42.89 ns | ss_cold | 14% | extracted core |
-| Re-read gain, differential | 5.6 to 7.9 mV/fC | 7.658 mV/fC | ff_hot (5.834 at ss_cold) | 3.1% | extracted core |
-| Re-read gain over 10 mismatch samples | 5.6 to 7.9 mV/fC | met | tt | | extracted core |
-| Stored-sample droop, input-referred | at most 1000 e | 1.27 e | ff_hot | 99% | extracted core |
-| Stored-sample droop over 10 mismatch samples | at most 1000 e | met | ff_hot | | extracted core |
-| Wake-up to within 1 mV of the settled differential output | at most 2 us | 2.725 us | ss_cold | **missed** | extracted core |
+| Whole circuit: 4 fC written and re-read, differential output step | 22.4 to 31.6 mV | 25.24 mV | tt | 13% | extracted core |
+| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 fC | 0.120 fC | ss_cold | 70% | extracted core |
+| Active power, all transistor supplies | at most 1.5 mW | 1.376 mW | tt | 8.3% | extracted core |
+| ENC with a 10 pF strip, estimate | at most 2000 e | 1580 e | tt, 85 C (1427 e at 27 C) | 21% | extracted core |
+| ENC with a 10 pF strip, stretch | at most 1500 e | 1580 e | tt, 85 C | missed (stretch) | extracted core |
+| Preamplifier 10 to 90% rise for 4 fC | at most 50 ns | 42.73 ns | ss_cold | 15% | extracted core |
+| Re-read gain, differential | 5.6 to 7.9 mV/fC | 5.810 mV/fC | ss_cold (7.570 at ff_hot) | 3.8% | extracted core |
+| Re-read gain over 10 mismatch samples | 5.6 to 7.9 mV/fC | 6.605 mV/fC | tt, sample 7 | 18% | extracted core |
+| Stored-sample droop, input-referred | at most 1000 e | 1.26 e | ff_hot | 99% | extracted core |
+| Stored-sample droop over 10 mismatch samples | at most 1000 e | 1.27 e | ff_hot | 99% | extracted core |
+| Wake-up to within 1 mV of the settled differential output | at most 2 us | 1.667 us | every corner | 17% | extracted core |
 | Wake-up over 10 mismatch samples | at most 2 us | 1.667 us | tt, every sample | 17% | extracted core |
-| Analog power-down current, clock stopped | at most 2 uA | 0.040 uA | ff_hot | 98% | extracted core |
-| Preamplifier loop phase margin, every switch state | at least 60 deg | 60.40 deg | tt, wake-up hold | 0.7% | extracted core |
-| Common-mode loop phase margin, every switch state | at least 45 deg | 51.54 deg | ss_cold | 15% | extracted core |
+| Analog power-down current, clock stopped | at most 2 uA | 0.041 uA | ff_hot | 98% | extracted core |
+| Preamplifier loop phase margin, every switch state | at least 60 deg | 66.17 deg | tt | 10% | extracted core |
+| Common-mode loop phase margin, every switch state | at least 45 deg | 48.33 deg | ss_cold | 7.4% | extracted core |
 | Bias reference start, after power-up and power-down | at most 1 us | 0.017 us | ss_cold | 98% | schematic bias |
-| Pseudo-resistor R.C1 (own row) | 10 to 50 us | 39.18 us | ss_cold (13.09 at ff_hot) | 22% | extracted core |
-| High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.223 fC | tt | 44% | extracted core, `signoff sim` |
-| Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.53 mV | tt | 89% | extracted core, `signoff sim` |
-| Output common mode before writing resumes, pattern (own row) | at most 5 mV | met | every corner | | extracted core |
+| Pseudo-resistor R.C1 (own row) | 10 to 50 us | 12.96 us | ff_hot (38.69 at ss_cold) | 23% | extracted core |
+| High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.198 fC | tt | 51% | extracted core |
+| Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.21 mV | tt | 96% | extracted core |
+| Output common mode before writing resumes, pattern (own row) | at most 5 mV | 0.43 mV | ss_cold | 91% | extracted core |
 | Model, logic and flow rows | | not measured | | | not built yet |
 
-The rows marked met without a figure passed in that run, whose log keeps only the failing items;
-their figures were not kept. The two rows marked `signoff sim` were rerun on the same commit with
-`signoff sim signoff/lerix.toml hirange typ`. The high-range figure is 0.005 fC on the schematic
-and 0.223 fC on the drawn core; the cause is not traced yet (on the drawn core c2p and c2n keep
-17.5 fF each to their own output). The wake row misses at ss_cold: the common-mode loop winds up in the
-wake-up hold, and on the drawn core the slow return of the inputs turns into a differential drift
-(doc/notes/wake-cm-windup.md). The differential margin of 60.4 deg is the wake-up hold's, where
-the loop crosses near 48 MHz with the strip on the outputs through RS.
+signoff names every netlist "schematic" in its figure table; the core in those benches is the
+extracted one, as lerix.toml lists it with its layout. The high-range figure is 0.005 fC on the
+schematic core and 0.198 fC on the drawn one; the cause is not traced yet (on the drawn core c2p
+and c2n keep 17.5 fF each to their own output). The wake-up row was missed at ss_cold until the
+CMFB diode lost its VCASN cascode (doc/notes/wake-cm-windup.md), and the differential margin rose
+from 60.3 to 66.2 deg when the NMOS cascodes went from 100 to 50 um (doc/notes/crossing-margin.md).
+With mismatch the output common mode settles up to 29.5 mV from VCM at tt, close to the wake
+bench's 30 mV bound, and two of ten samples at ss_cold, a corner that the mismatch row does not
+cover, take 3.4 us to settle; both are open in doc/notes/wake-cm-windup.md.
+
+## Crossings
+
+Each block's shortest bench was run once outside CI at the seven crossings
+(`make crossings`, on the extracted core). Every figure is within its row's limit there. The
+tightest are the differential margin, 62.77 deg at ss, 85 C, 1.62 V with res and cap high, the
+common-mode margin, 47.34 deg at ss, -30 C, 1.62 V with res and cap low, and the re-read gain,
+5.788 mV/fC at ff, 85 C, 1.98 V with res and cap high (doc/notes/crossings.md). The first run on
+the drawn core missed the differential margin at four crossings (56.69 deg at worst), which the
+narrower NMOS cascodes mended.
 
 ## Drawn core
 
@@ -72,25 +83,17 @@ run, all on the extracted core.
 
 | Item | Figure |
 |---|---|
-| Size | 180.6 x 273.2 um, lerix_core.area_um2 49360 |
-| DRC | clean in the kit's KLayout deck and in Magic |
-| LVS | 109 devices (parallel ones as one), 64 nets and 21 ports match |
+| Size | 180.6 x 269.7 um, lerix_core.area_um2 48716 |
+| DRC | no violation |
+| LVS | 140 devices and 21 ports match |
 | MIM plate term removed (own extraction) | 20.975 fF, 1.748 fF in each of 12 units |
-| Wiring capacitance kept | 4417.1 fF of the 4438.1 fF in Magic's netlist |
-| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 33.9 ns at tt, 41.5 ns at ss_cold, 31.8 ns at ff_hot |
+| Wiring capacitance kept | 4347.6 fF of the 4368.6 fF in Magic's netlist |
+| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 34.79 ns at tt, 41.67 ns at ss_cold, 32.28 ns at ff_hot |
 | Planted fault layout_c1_swap (a C1 unit on the wrong output) | caught by LVS |
 
-signoff/lerix.toml simulates the same own extraction in every bench that holds the core. On the
-final layout, with the 0.135 pF hold capacitor that centres the gain window
-(`signoff sim signoff/lerix.toml BENCH --corner C --samples 0`, extracted core):
-
-| Bench and corner | Figure |
-|---|---|
-| reread, ss_cold | 5.834 mV/fC (limit at least 5.6), empty sample -1.19 mV |
-| reread, tt | 6.742 mV/fC, empty sample -1.66 mV |
-| reread, ff_hot | 7.658 mV/fC (limit at most 7.9), empty sample -1.81 mV |
-| stability, tt | 60.40 deg differential (wake-up hold, limit 60), 57.06 deg common mode; 63.77 and 55.54 deg on the schematic (--schematic) |
-| rise, ss_cold | 42.89 ns (limit 50) |
+signoff/lerix.toml simulates the same own extraction in every bench that holds the core. In the
+same CI run the re-read gain was 5.810, 6.689 and 7.570 mV/fC at ss_cold, tt and ff_hot, and the
+stability bench gave 66.17 deg differential and 54.45 deg common mode at tt.
 
 ![lerix_core](doc/lerix_core.png)
 

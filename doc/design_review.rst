@@ -43,7 +43,7 @@ Plan review
        releases (``make reset-noise``, doc/notes/reset-noise.md, tt, schematic, with the cells
        before the OTA's noise rework) leaves 3755 e after RS alone and 839 e after SOFT, against
        311 e for kT C1: the OTA's own noise, frozen through the input capacitance, dominates.
-       The estimate does not carry that excess yet, which is listed in ``signoff/pending``.
+       The estimate has carried that excess since F6.
    * - R4
      - The MIM corners and the pseudo-resistor decay in the re-read window pushed the gain out of
        its window at ss_cold.

@@ -9,7 +9,8 @@ dominates.
 The run is `make reset-noise`, which calls `python3 benches/reset_noise.py`. It ran at tt, 1.8 V and
 27 C on the schematic netlists, with ngspice 45 set up as in the signoff runs, and with the cells at
 md5 94c15382 (lerix_ota), fd1f5dda (lerix_feedback), f2df8854 (lerix_core) and 2f369d45
-(lerix_bias), whose soft devices are the 0.42/20 low-Vt NMOS. The whole run takes two to four
+(lerix_bias), whose soft devices are the 0.42/20 low-Vt NMOS. The figures from the final cells,
+which differ, are at the end of this note. The whole run takes two to four
 minutes with two simulations at a time. Its decks, logs, per-seed residues (residues.csv) and
 figures (summary.txt) are left in build/reset-noise/.
 
@@ -91,3 +92,23 @@ sources fitted from 1 MHz to 1 GHz. That band sized the OTA gate sources for the
 above 20 MHz, which a gate source can't stand for. On the current cells the wide band gives
 3.53 nV/sqrt(Hz) a side and 679 e after SOFT, against 2.46 nV/sqrt(Hz) and 522 e with the narrow one,
 and only the narrow one agrees with the .noise estimate term by term.
+
+## On the final cells
+
+After the CMFB diode lost its cascode and the NMOS cascodes went to 50 um, the same run (cells at
+md5 bd6f7122 lerix_ota, 4db901b2 lerix_feedback, f2503a98 lerix_core, eb7d147d lerix_bias) fitted
+2.46 nV/sqrt(Hz) for the OTA gates, 177 ohm for RS and 290 kohm for the soft devices, nearly the
+values above, but left less charge after SOFT. The last column is the enc bench's reset term in the
+clean-clone CI run on the same cells (tt, 27 C, extracted core).
+
+| Noise on | After RS alone (e rms) | After SOFT (e rms) | ENC estimate (e) |
+|---|---|---|---|
+| all sources | 2333 | 423 | 549 |
+| OTA gates only | 1825 | 315 | 433 |
+| RS switches only | 661 | 5.1 | |
+| soft devices only | 1.1 | 243 | 312 |
+| strip resistors only | 569 | 151 | 129 |
+
+The estimate is now 30% above the run. The soft devices alone leave 243 e, 22% under
+sqrt(2 kT C1), where the same seeds gave 305 e on the earlier cells, which is more than the 16%
+that 20 seeds resolve. This is not traced yet. The ENC figure keeps the larger estimate.

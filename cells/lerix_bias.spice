@@ -58,7 +58,7 @@ XMprep VCASP VCASP load VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.3
 XMpsink VCASP lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=80 L=2 nf=20 ad=12.2 as=12.2 pd=90.1 ps=90.1  ; 10 uA from XMidio at its density, weak inversion, VCASP falls to 0.06 V at ss_cold
 
 * VCASP sink gate
-XMisrc lowgate VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one VBP unit, 10 uA: charges the sink's gate in 0.2 us after PD falls (1 uA took 0.9 us at ss_cold)
+XMisrc lowgate VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one VBP unit, 10 uA: VCASP is down 0.2 us after PD falls at ss_cold (0.9 us with 1 uA)
 XMidio lowgate lowgate VSSA VSSA sky130_fd_pr__nfet_01v8 W=80 L=2 nf=20 ad=12.2 as=12.2 pd=90.1 ps=90.1  ; 10 uA, 1:1 with the VCASP sink
 
 * IPR

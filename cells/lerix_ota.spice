@@ -83,7 +83,8 @@ XRd1 rd rd1 VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
 XRd2 rd1 VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
 
 * Sense-side dummy
-* The output-side drains see the same load as the diode side, so the pairs stay balanced
+* The output-side drains see nearly the diode side's load, so the pairs stay balanced. It stayed at
+* 8 um when the diode went to 7.5 um, and the output common mode was set with it in place.
 XMcx cmx cmx rx VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRx1 rx rx1 VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64
 XRx2 rx1 VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=9.64

@@ -230,8 +230,9 @@ schematic.
      - blocking
      - The wake bench injects its differential and common-mode imbalance after PD falls, during
        the wake-up hold, and gives a figure only when both came back.
-     - ``wake``; the planted fault ``bias_pd_polarity`` gives no wake figure and fails the wake
-       row, and the same patch is also aimed at the startup row (``bias_pd_polarity_startup``).
+     - ``wake``; the planted fault ``bias_pd_polarity`` fails the wake row (caught in the
+       clean-clone CI run of the current cells), and the same patch is also aimed at the startup
+       row (``bias_pd_polarity_startup``).
    * - F9
      - Magic counts the met4 over met3 overlap inside each MIM unit as a capacitor between the
        unit's own plates, which the device model already holds.

@@ -27,8 +27,8 @@ extraction (Magic's netlist less the MIM plate term, see below). lerix_bias, ler
 lerix_cell are simulated from their schematics. Worst is the value nearest the limit over the row's
 corners (and mismatch samples where it has them), and the margin is its distance from the limit.
 That run ended SIGNOFF PASS on lerix_core.toml and SIGNOFF OPEN on lerix.toml, where only the
-model, logic and flow rows, which are not built yet, stand in `signoff/pending`. All four planted
-faults were caught.
+model, logic and flow rows, which are not built yet, stand in `signoff/pending`. Every planted
+fault in the two configurations was caught.
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ faults were caught.
 | Preamplifier loop phase margin, every switch state | at least 60 deg | 66.17 deg | tt | 10% | extracted core |
 | Common-mode loop phase margin, every switch state | at least 45 deg | 48.33 deg | ss_cold | 7.4% | extracted core |
 | Bias reference start, after power-up and power-down | at most 1 us | 0.017 us | ss_cold | 98% | schematic bias |
-| Pseudo-resistor R.C1 (own row) | 10 to 50 us | 12.96 us | ff_hot (38.69 at ss_cold) | 23% | extracted core |
+| Pseudo-resistor R.C1 (own row) | 10 to 50 us | 38.69 us | ss_cold (12.96 at ff_hot) | 23% | extracted core |
 | High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.198 fC | tt | 51% | extracted core |
 | Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.21 mV | tt | 96% | extracted core |
 | Output common mode before writing resumes, pattern (own row) | at most 5 mV | 0.43 mV | ss_cold | 91% | extracted core |
@@ -60,9 +60,10 @@ schematic core and 0.198 fC on the drawn one; the cause is not traced yet (on th
 and c2n keep 17.5 fF each to their own output). The wake-up row was missed at ss_cold until the
 CMFB diode lost its VCASN cascode (doc/notes/wake-cm-windup.md), and the differential margin rose
 from 60.3 to 66.2 deg when the NMOS cascodes went from 100 to 50 um (doc/notes/crossing-margin.md).
-With mismatch the output common mode settles up to 29.5 mV from VCM at tt, close to the wake
-bench's 30 mV bound, and two of ten samples at ss_cold, a corner that the mismatch row does not
-cover, take 3.4 us to settle; both are open in doc/notes/wake-cm-windup.md.
+With mismatch the output common mode settles up to 24.3 mV from VCM at tt (sigma 11.8 mV), not far
+from the wake bench's 30 mV bound. At ss_cold, a corner that the mismatch row does not cover, five
+of ten samples take 2.05 to 3.40 us to wake up. Both are open in doc/notes/wake-cm-windup.md, and
+the second stands in `signoff/pending`.
 
 ## Crossings
 

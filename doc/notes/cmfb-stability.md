@@ -14,11 +14,12 @@ pole.
 node and a large slow share behind an RC lag (a long res_high_po). The fast loop sees only the small
 devices and keeps its phase, while the slow share holds the common mode at DC. The CMFB diode was
 cascoded by VCASN like the sinks and degenerated like them, and the sense-side drains get a
-matching dummy load. (The cascode was later removed, because it wound the CMFB node up in the
-wake-up hold: doc/notes/wake-cm-windup.md.) In the signoff run of lerix.toml the common-mode margin is 54.1 to 54.8 deg
-and the differential margin 65.4 to 66.4 deg over the three corners, and the wake figure is 0.61
-to 1.67 us. With mismatch one sample of ten still settles outside the 5 mV band (listed in
-signoff/pending).
+matching dummy load. The cascode was later removed, because it wound the CMFB node up in the
+wake-up hold (doc/notes/wake-cm-windup.md). In the signoff run of lerix.toml at the time the
+common-mode margin was 54.1 to 54.8 deg and the differential margin 65.4 to 66.4 deg over the three
+corners, and the wake figure was 0.61 to 1.67 us. With mismatch one sample of ten still settled
+outside the 5 mV band, which was then listed in signoff/pending and has since been mended
+(doc/notes/wake-bench.md).
 
 **Still open.** A scratch Tian run of the same loop with no cell on the bus (the soft-reset and idle
 states, which the stability bench does not test) gives about -3 deg at tt, and the wake bench

@@ -5,10 +5,13 @@
 at ff, 85 C, 1.62 V, 59.71 deg at ss, -30 C, 1.62 V with res and cap low, and 59.91 deg at fs. The
 worst states were the hard reset and the wake-up hold, where RS puts the strip and its dummy on the
 outputs and the loop crosses at 32 to 51 MHz. At the three signed-off corners the worst was
-60.34 deg (tt, wake-up hold), so the row was met with almost nothing to spare.
+60.34 deg (tt, wake-up hold, `signoff sim signoff/lerix.toml stability` on the same cells), so
+the row was met with almost nothing to spare.
 
-**Cause.** The folding-node pole. Each NMOS cascode was W=100 L=2 at 40 uA, in weak inversion, so
-a wider device bought no transconductance and only added gate capacitance on the folding node.
+**Cause.** The folding-node pole. Each NMOS cascode was W=100 L=2 at about 40 uA (four 10 uA load
+units), a low density at which more width adds gate capacitance on the folding node faster than
+transconductance. Halving the width raised the margin by 7 deg and cost 2.2 dB of loop gain
+(table below).
 
 **Tried.** Scratch runs of the stability bench at ss_hot and ss_cold on the schematic core
 (`signoff sim crossings/lerix_crossings.toml stability --corner ss_hot --schematic`, and the
@@ -21,8 +24,9 @@ new density each time:
 | W=50 L=1 | 74.91 deg | 5392 | 47.78 deg |
 | W=50 L=2 (kept) | 67.20 deg | 6818 | 47.67 deg |
 
-L=1 gave the most margin but 4.2 dB less open-loop gain, which the re-read transfer pays for with
-the strip on the input. W=50 L=2 halves the gate capacitance and keeps most of the gain.
+L=1 gave the most margin but 4.2 dB less open-loop gain. We kept L=2, because the re-read
+transfer, with the strip on the input, depends on that gain; the re-read gain with L=1 was not
+simulated.
 
 **Result.** On the extracted core with W=50 L=2 (`signoff sim signoff/lerix.toml BENCH --corner
 C`), the differential margin is 66.17 to 66.70 deg and the common-mode margin 48.33 to 59.97 deg

@@ -96,7 +96,8 @@ and only the narrow one agrees with the .noise estimate term by term.
 ## On the final cells
 
 After the CMFB diode lost its cascode and the NMOS cascodes went to 50 um, the same run (cells at
-md5 bd6f7122 lerix_ota, 4db901b2 lerix_feedback, f2503a98 lerix_core, eb7d147d lerix_bias) fitted
+md5 bd6f7122 lerix_ota, 4db901b2 lerix_feedback, f2503a98 lerix_core, eb7d147d lerix_bias; since
+then only comments changed, to a2a24897 lerix_ota and 1c37d67b lerix_bias) fitted
 2.46 nV/sqrt(Hz) for the OTA gates, 177 ohm for RS and 290 kohm for the soft devices, nearly the
 values above, but left less charge after SOFT. The last column is the enc bench's reset term in the
 clean-clone CI run on the same cells (tt, 27 C, extracted core).

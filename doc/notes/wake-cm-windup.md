@@ -23,21 +23,22 @@ to 2.05 us (`signoff sim signoff/lerix.toml wake --corner ss_cold`, extracted co
 three was kept. A wake-up hold of 12 BX instead of 10 (the controller's NWAKE) gave 2.15 us there
 and was not kept either.
 
-**On the drawn core, before the fix.** On the extracted core the same windup failed the wake row at ss_cold:
-2.72 us against 2 us (`signoff sim signoff/lerix.toml wake --corner ss_cold`). The common mode is
-back within its band by 1.5 us, but the differential output drifts by about 2.5 mV over the next
-3 us, as the inputs return to VCM through the two pseudo-resistors, whose drawn halves differ by
-a fraction of a femtofarad. At tt the figure is 1.67 us, in all ten mismatch samples too.
+**On the drawn core, before the fix.** On the extracted core the same windup failed the wake row at
+ss_cold: 2.72 us against 2 us (`signoff sim signoff/lerix.toml wake --corner ss_cold`). The common
+mode is back within its band by 1.5 us, but the differential output drifts by about 2.5 mV over the
+next 3 us, as the inputs return to VCM through the two pseudo-resistors, whose drawn halves differ
+by a fraction of a femtofarad. At tt the figure is 1.67 us, in all ten mismatch samples too.
 
-**Fix.** Two changes together take the windup out (fifth attempt). (1) The CMFB diode lost its
-VCASN cascode, so it conducts as soon as the CMFB tails do and its node no longer winds up while
-VCASN rises. Its drain now sits about 0.45 V above the sinks' drains, so it is 7.5 um instead of
-8 um: 8 um left the output common mode 15 to 22 mV above VCM, 7 um 13 to 24 mV below, and 7.5 um
-within 2 mV at ss_cold, tt and ff_hot. (2) The VCASP sink's gate is fed by one 10 uA VBP unit into
-a 1:1 diode (W=80 L=2) instead of 1 uA into a tenth of it, so VCASP is down 0.2 us after PD falls
-instead of 0.9 us at ss_cold; with (1) alone VCASP was the last bias to come up. Holding VCASP low
-during power-down instead of high gave the same wake figures but drew 20 uA in power-down at
-ff_hot (the VCASP replica conducts), so that clamp stays high.
+**Fix.** Two changes together take the windup out (fifth attempt). (1) The CMFB diode lost its VCASN
+cascode, so it conducts as soon as the CMFB tails do and its node no longer winds up while VCASN
+rises. Its drain now sits about 0.45 V above the sinks' drains, so it is 7.5 um instead of 8 um. In
+scratch runs of the wake deck at ss_cold, tt and ff_hot on the extracted core, 8 um left the output
+common mode 15 to 22 mV above VCM, 7 um 13 to 24 mV below, and 7.5 um within 2 mV. (2) The VCASP
+sink's gate is fed by one 10 uA VBP unit into a 1:1 diode (W=80 L=2) instead of 1 uA into a tenth of
+it, so VCASP is down 0.2 us after PD falls instead of 0.9 us at ss_cold (the same scratch runs);
+with (1) alone VCASP was the last bias to come up. Holding VCASP low during power-down instead of
+high gave the same wake figures but drew 20 uA in power-down at ff_hot (the VCASP replica conducts),
+so that clamp stays high.
 
 Figures on the extracted core (`signoff sim signoff/lerix.toml BENCH --corner C`): wake 1.667 us
 at ss_cold (was 2.72), 1.667 us at tt, 1.186 us at ff_hot; power-down 0.041 uA at ff_hot;
@@ -54,13 +55,19 @@ undershoot to 565 mV at 1.15 us and are within 12 mV of VCM by 1.39 us, when RS 
 the output common mode stays within 589 to 729 mV in the write spikes of each BX and is flat late
 in every BX; no ringing was seen.
 
-**Left open.** With mismatch, the output common mode settles up to 30 mV from VCM. At tt its
-final level over the ten samples ran from -29.5 to +7.7 mV (sigma 11.6 mV), against -26.1 to
-+3.8 mV with the cascoded diode, so sample 1 sits 0.5 mV inside the 30 mV bound within which the
-wake bench gives a figure at all. This is not traced yet. A likely cause is the CMFB pairs'
-source degeneration, which divides their transconductance by about 3, so that the offsets of the
-diode and the sinks reach the output common mode about three times larger. At ss_cold, which the wake_mismatch row does not cover, two of the ten samples
-gave 3.40 and 3.21 us (`signoff sim signoff/lerix.toml wake --corner ss_cold --samples 10`,
-extracted core, before the NMOS cascodes went to 50 um): once writing resumes, the differential
-output at the end of each BX moves by up to 2 mV from one cell to the next as each cell is first
-written after power-down, and those two samples do not stay within 1 mV of the final level.
+**Left open.** With mismatch, the output common mode settles tens of millivolts from VCM. On the
+final cells, in the clean-clone CI run, its final level over the ten tt samples ran from -24.3 to
++13.3 mV (sigma 11.8 mV). The wake bench gives a figure only within 30 mV. On the cells with the
+cascoded diode it ran from -26.1 to +3.8 mV, and with the uncascoded diode but 100 um NMOS
+cascodes from -29.5 to +7.7 mV (`signoff sim signoff/lerix.toml wake --corner tt`). This is not
+traced yet. A likely cause is the CMFB pairs' source degeneration, which divides their
+transconductance by about 3, so that the offsets of the diode and the sinks reach the output common
+mode about three times larger.
+
+At ss_cold, which the wake_mismatch row does not cover, five of ten samples on the final cells miss
+2 us: 3.40, 3.21, 2.34, 2.05 and 2.05 us (`signoff sim signoff/lerix.toml wake --corner ss_cold
+--samples 10`, extracted core). With the 100 um NMOS cascodes two samples missed (3.40 and
+3.21 us). In the two slowest samples, plotted from the earlier cells, the differential output at
+the end of each BX moves by up to 2 mV from one cell to the next once writing resumes, as each cell
+is first written after power-down, so it does not stay within 1 mV of its final level. This is not
+traced further and stands in signoff/pending.

@@ -10,7 +10,7 @@ include mk/ctrl.mk
 include mk/reset_noise.mk
 include mk/layout.mk
 
-.PHONY: all build typ corners mc wake enc crossings check test signoff pending layout pex model logic flow clean
+.PHONY: all build typ corners mc wake enc enc-sweep crossings check test signoff pending layout pex model logic flow clean
 
 all: build
 
@@ -31,6 +31,15 @@ wake: build
 # The strip capacitance reaches benches/enc.py through LERIX_CD
 enc: build
 	LERIX_CD=$(CD) $(SIGNOFF) sim $(CONFIG) enc -j $(JOBS)
+
+# ENC against strip capacitance for the datasheet, each run's logs kept under build/enc_sweep
+ENC_SWEEP ?= 2p 5p 10p 15p 20p
+enc-sweep: build
+	rm -rf build/enc_sweep
+	for cd in $(ENC_SWEEP); do \
+	  LERIX_CD=$$cd $(SIGNOFF) sim $(CONFIG) enc -j $(JOBS) || exit 1; \
+	  mkdir -p build/enc_sweep/$$cd && cp -r build/signoff/lerix.sim.enc/spec/enc/. build/enc_sweep/$$cd/; \
+	done
 
 # Block benches at the crossings, outside CI; the table is written to doc/notes/crossings.md
 CROSSINGS ?= stability rise reread droop startup prbias

@@ -10,7 +10,7 @@ include mk/ctrl.mk
 include mk/reset_noise.mk
 include mk/layout.mk
 
-.PHONY: all build typ corners mc wake enc enc-sweep crossings check test signoff pending layout pex model logic flow clean
+.PHONY: all build typ corners mc wake enc enc-sweep vcm-sweep crossings check test signoff pending layout pex model logic flow clean
 
 all: build
 
@@ -32,14 +32,24 @@ wake: build
 enc: build
 	LERIX_CD=$(CD) $(SIGNOFF) sim $(CONFIG) enc -j $(JOBS)
 
-# ENC against strip capacitance for the datasheet, each run's logs kept under build/enc_sweep
+# ENC against strip capacitance for the datasheet, each run's logs kept under build/enc_sweep.
+# A large strip misses the ENC row, so signoff's status is printed and the plot reads the logs.
 ENC_SWEEP ?= 2p 5p 10p 15p 20p
 enc-sweep: build
 	rm -rf build/enc_sweep
 	for cd in $(ENC_SWEEP); do \
-	  LERIX_CD=$$cd $(SIGNOFF) sim $(CONFIG) enc -j $(JOBS) || exit 1; \
+	  LERIX_CD=$$cd $(SIGNOFF) sim $(CONFIG) enc -j $(JOBS) || echo "enc-sweep: the ENC row is missed at $$cd"; \
 	  mkdir -p build/enc_sweep/$$cd && cp -r build/signoff/lerix.sim.enc/spec/enc/. build/enc_sweep/$$cd/; \
 	done
+
+# VCM range for the datasheet: the reread bench at each corner, rerun at other VCM values
+VCM_SWEEP ?= 0.45 0.5 0.55 0.65 0.7 0.75
+vcm-sweep: build
+	$(SIGNOFF) sim $(CONFIG) reread --samples 0 -j 3
+	rm -rf build/vcm_sweep
+	mkdir -p build/vcm_sweep
+	cp -r build/signoff/lerix.sim.reread/spec/reread build/vcm_sweep/runs
+	$(PYTHON) -m lerix.vcm build/vcm_sweep/runs --out build/vcm_sweep --vcm $(VCM_SWEEP) --jobs $(JOBS) | tee build/vcm_sweep/table.md
 
 # Block benches at the crossings, outside CI; the table is written to doc/notes/crossings.md
 CROSSINGS ?= stability rise reread droop startup prbias

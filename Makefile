@@ -61,8 +61,12 @@ check: build
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# The controller with the channel model, and its reset test, in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
 # Parts of the specification not built yet; each is listed in signoff/pending
-model logic flow:
+model flow:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

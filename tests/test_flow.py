@@ -1,0 +1,138 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lerix.flow import (FlowError, figures, format_figures, load_metrics,  # noqa: E402
+                        read_report, route_violations, worst_slack)
+
+CASES = ROOT / "tests" / "cases"
+
+
+def finish():
+    return load_metrics(CASES / "flow_finish.json")
+
+
+def with_corners(metrics, check, slow, fast):
+    metrics = dict(metrics)
+    metrics[f"finish__timing__{check}__ws__corner:slow"] = slow
+    metrics[f"finish__timing__{check}__ws__corner:fast"] = fast
+    metrics[f"finish__timing__{check}__ws"] = min(slow, fast)
+    return metrics
+
+
+# Known answers
+
+def test_figures_of_a_clean_run():
+    values, corners = figures(load_metrics(CASES / "flow_route_clean.json"),
+                              read_report(CASES / "flow_drc_clean.rpt"), finish())
+    assert values["route_violations"] == 0
+    assert values["setup_slack_ns"] == pytest.approx(9.4240, abs=1e-4)
+    assert values["hold_slack_ns"] == pytest.approx(0.0979, abs=1e-4)
+    assert values["cells"] == 517
+    assert values["area_um2"] == pytest.approx(14400)
+    assert values["core_area_um2"] == pytest.approx(9774.37)
+    assert values["power_uw"] == pytest.approx(170.715, abs=1e-3)
+    assert corners == {"setup": "slow", "hold": "fast"}
+
+
+def test_violations_are_counted():
+    violations = route_violations(load_metrics(CASES / "flow_route_two.json"),
+                                  read_report(CASES / "flow_drc_two.rpt"))
+    assert violations == 2
+
+
+def test_printed_lines():
+    values, _ = figures(load_metrics(CASES / "flow_route_clean.json"),
+                        read_report(CASES / "flow_drc_clean.rpt"), finish())
+    lines = format_figures(values).splitlines()
+    assert lines[:3] == ["route_violations = 0", "setup_slack_ns = 9.4240",
+                         "hold_slack_ns = 0.0979"]
+    assert "cells = 517" in lines
+    assert "power_uw = 170.7154" in lines
+
+
+# Worst of two corners, both orders, sign kept
+
+@pytest.mark.parametrize("slow, fast, worst, corner", [
+    (-0.191, 2.5, -0.191, "slow"),
+    (2.5, -0.191, -0.191, "fast"),
+    (0.35, 0.12, 0.12, "fast"),
+    (0.12, 0.35, 0.12, "slow"),
+])
+def test_worst_corner(slow, fast, worst, corner):
+    for check in ("setup", "hold"):
+        metrics = with_corners(finish(), check, slow, fast)
+        assert worst_slack(metrics, check) == (pytest.approx(worst), corner)
+
+
+def test_corners_must_agree_with_the_stock_slack():
+    metrics = finish()
+    metrics["finish__timing__setup__ws"] = 9.54
+    with pytest.raises(FlowError, match="over both corners"):
+        worst_slack(metrics, "setup")
+
+
+# Missing or garbled inputs fail
+
+def test_missing_file_fails():
+    with pytest.raises(FlowError):
+        load_metrics(CASES / "flow_absent.json")
+    with pytest.raises(FlowError):
+        read_report(CASES / "flow_absent.rpt")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(FlowError, match="not JSON"):
+        load_metrics(CASES / "flow_finish_garbled.json")
+
+
+@pytest.mark.parametrize("name", [
+    "finish__timing__hold__ws__corner:fast",
+    "finish__design__instance__count__class:tap_cell",
+    "finish__power__total__corner:fast",
+    "finish__design__die__area",
+])
+def test_missing_metric_fails(name):
+    metrics = finish()
+    del metrics[name]
+    with pytest.raises(FlowError, match="missing"):
+        figures(load_metrics(CASES / "flow_route_clean.json"),
+                read_report(CASES / "flow_drc_clean.rpt"), metrics)
+
+
+@pytest.mark.parametrize("value", ["N/A", None, True, float("nan")])
+def test_metric_that_is_not_a_number_fails(value):
+    metrics = finish()
+    metrics["finish__timing__setup__ws__corner:slow"] = value
+    with pytest.raises(FlowError):
+        worst_slack(metrics, "setup")
+
+
+def test_unconstrained_slack_fails():
+    metrics = with_corners(finish(), "hold", 1e30, 1e30)
+    with pytest.raises(FlowError, match="no constrained path"):
+        worst_slack(metrics, "hold")
+
+
+def test_report_that_disagrees_with_the_count_fails():
+    with pytest.raises(FlowError, match="lists 2"):
+        route_violations(load_metrics(CASES / "flow_route_clean.json"),
+                         read_report(CASES / "flow_drc_two.rpt"))
+    with pytest.raises(FlowError, match="lists 0"):
+        route_violations(load_metrics(CASES / "flow_route_two.json"),
+                         read_report(CASES / "flow_drc_clean.rpt"))
+
+
+def test_script_without_the_flow_fails(tmp_path):
+    environment = dict(os.environ, FLOW_HOME=str(tmp_path / "absent"), SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py")], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no ORFS Makefile" in result.stderr

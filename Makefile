@@ -62,8 +62,12 @@ check: build
 	exit $$status
 
 # Parts of the specification not built yet; each is listed in signoff/pending
-model logic flow:
+model logic:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# The controller through the ORFS sky130hd flow in build/flow, about 3 min on 2 cores
+flow:
+	$(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf build

@@ -105,6 +105,28 @@ gain at ss_cold is the tight row; what the layout costs there is in
 doc/notes/core-extracted-gain.md. LVS compares the layout with the core's three cells as written
 by `make layout` (doc/notes/core-layout.md).
 
+## Controller flow
+
+lerix_ctrl goes through the kit's stock ORFS flow on sky130hd (`make flow`, and the flow bench in
+signoff/lerix.toml). The flow repairs and times two corners, slow (ss_n40C_1v60) and fast
+(ff_n40C_1v95), with the 5% derate of flow/constraint.sdc, and flow/run_flow.py reads its
+figures from the flow's own metrics. The run below is `signoff sim signoff/lerix.toml flow`, which
+took 3 min on 2 cores. The flow rows were not part of the CI run under Results.
+
+| Figure | Value |
+|---|---|
+| Router violations (flow_route, at most 0) | 0 |
+| Worst setup slack (flow_setup, at least 0) | 8.836 ns at slow |
+| Worst hold slack (flow_hold, at least 0) | 0.124 ns at fast, LAT[2] to read_address |
+| Cells, taps and fill left out | 516, of which 95 are registers |
+| Die and core | 130 x 130 um (16900 um2), core 11911 um2 |
+| Power, the flow's default activity | 168.6 uW at fast (113 uW at slow) |
+
+The setup figure is the bound that the SDC puts on RST_N and PD, a tenth of the BX from the pin
+to the synchronisers' clear pins. The synchronous paths keep at least 55.5 ns (HIRANGE to CS).
+The controller maps to more than twice the 200 cells of the plan, mostly for the 32 word-line
+registers, the 32 valid flags and their decoders.
+
 ## Set-up
 
 Two commands do all the set-up and checking:
@@ -122,7 +144,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
 item is listed in `signoff/pending`. The benches also need ngspice 45 with XSPICE d_cosim and
 `ngspice vlnggen`, Verilator 5, Icarus Verilog, Yosys, Magic, Netgen and KLayout for the drawn
-core, the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and matplotlib.
+core, OpenROAD and the ORFS flow under `FLOW_HOME` (default /opt/orfs/flow) for the controller,
+the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and matplotlib.
 
 ## Make targets
 
@@ -138,7 +161,8 @@ core, the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest
 | `make pex` | the core's own extraction, build/pex/lerix_core.spice: Magic's netlist less the MIM plate term (about 6 s) |
 | `make layout-picture` | doc/lerix_core.png from the built GDS |
 | `make crossings` | the block benches at the crossings (crossings/lerix_crossings.toml), written to doc/notes/crossings.md; not part of CI |
-| `make model`, `make logic`, `make flow` | not built yet; each fails and names `signoff/pending` |
+| `make flow` | the controller through the ORFS flow in build/flow (about 3 min on 2 cores), and its figures |
+| `make model`, `make logic` | not built yet; each fails and names `signoff/pending` |
 
 ## Repository
 
@@ -146,6 +170,7 @@ core, the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: lerix_ota, lerix_feedback, lerix_core, lerix_cell, lerix_pipeline, lerix_latch, lerix_bias, lerix_channel |
 | `rtl/` | lerix_ctrl.sv, the controller |
+| `flow/` | the controller's ORFS configuration, SDC and per-corner report hook, and run_flow.py |
 | `benches/` | plain ngspice decks, the d_cosim wrapper, and the two Python benches (enc, channel post-processing) |
 | `layout/` | lerix_core.tcl, the Magic script that draws the core, and picture.py for its PNG |
 | `lerix/` | Python measurement and noise code, and mimfix.py, the core's own extraction |

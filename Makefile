@@ -85,8 +85,12 @@ logic:
 	$(PYTHON) benches/logic.py
 
 # Parts of the specification not built yet; each is listed in signoff/pending
-model flow:
+model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# The controller through the ORFS sky130hd flow in build/flow, about 3 min on 2 cores
+flow:
+	$(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf build

@@ -152,7 +152,6 @@ module lerix_ctrl #(
       WL           <= '0;
       writing      <= 1'b0;
       VALID        <= 1'b0;
-      MISS         <= 1'b0;
       BUSY         <= 1'b1;
     end else begin
       mode    <= next_mode;
@@ -169,9 +168,16 @@ module lerix_ctrl #(
       WL      <= ({32{write_next}} & next_cell) | ({32{read_lines}} & read_cell);
       writing <= write_next;
       VALID   <= next_valid;
-      MISS    <= TRIG && !accept;
       BUSY    <= next_mode != WRITE;
     end
+  end
+
+  // Refused triggers
+  // MISS is reset with the pointer, not with awake, so a trigger in power-down or in the
+  // wake-up synchroniser's two BX is refused like one while BUSY. accept is low outside WRITE.
+  always_ff @(posedge CLK or negedge reset_done) begin
+    if (!reset_done) MISS <= 1'b0;
+    else MISS <= TRIG && !accept;
   end
 
   // Cell valid flags

@@ -111,9 +111,10 @@ module tb_lerix_channel;
   endfunction
 
   // Reference sequence
-  // ASLEEP covers PD, reset and the two synchroniser edges, where a trigger is dropped without
-  // MISS. HOLD is the wake-up wait. READ counts BX 1 to 11 of a re-read, and a wake-up joins it
-  // at BX 8. WRITE step 12 is the first BX of writing, whose word line stays low.
+  // ASLEEP covers PD, reset and the two synchroniser edges. A trigger there is refused with MISS
+  // like one while busy, except in reset and the first two edges after RST_N rises, where MISS
+  // is held low. HOLD is the wake-up wait. READ counts BX 1 to 11 of a re-read, and a wake-up
+  // joins it at BX 8. WRITE step 12 is the first BX of writing, whose word line stays low.
   typedef enum {
     ASLEEP,
     HOLD,
@@ -123,6 +124,7 @@ module tb_lerix_channel;
 
   phase_t phase = ASLEEP;
   int step = 0;
+  int reset_edges = 0;
   int release_edges = 0;
   int read_sample = 0;
   int read_latency = 0;
@@ -137,23 +139,28 @@ module tb_lerix_channel;
   int reads_at_latency[32];
   int positive_reads = 0, negative_reads = 0, empty_reads = 0, high_range_reads = 0;
   int back_to_back_reads = 0, busy_misses = 0, invalid_misses = 0, second_read_misses = 0;
+  int asleep_misses = 0;
   int wakeups = 0, laps = 0;
 
-  function automatic void go_asleep();
+  function automatic void go_asleep(input bit pointer_reset);
     phase = ASLEEP;
     step = 0;
     release_edges = 0;
     bx_writes = 1'b0;
     expect_valid = 1'b0;
-    expect_miss = 1'b0;
     expect_busy = 1'b1;
+    if (pointer_reset) begin
+      reset_edges = 0;
+      expect_miss = 1'b0;
+    end
     level_due = 1'b0;
     foreach (sample_valid[i]) sample_valid[i] = 1'b0;
     hit_charge.delete();
     hit_time.delete();
   endfunction
 
-  always @(posedge PD or negedge RST_N) go_asleep();
+  always @(posedge PD) go_asleep(1'b0);
+  always @(negedge RST_N) go_asleep(1'b1);
 
   // Close the BX that ends at this edge
   function automatic void end_bx(input int number);
@@ -171,18 +178,22 @@ module tb_lerix_channel;
     int target;
     bit accept;
 
+    if (RST_N && reset_edges < 3) reset_edges++;
     if (!RST_N || PD) begin
-      go_asleep();
+      go_asleep(!RST_N);
+      expect_miss = reset_edges > 2 && TRIG;
+      if (expect_miss) asleep_misses++;
       return;
     end
     release_edges++;
 
     target = bx - 1 - int'(LAT);
     accept = TRIG && phase == WRITE && LAT != 5'd0 && sample_valid[slot(target)];
-    expect_miss = release_edges > 2 && TRIG && !accept;
+    expect_miss = reset_edges > 2 && TRIG && !accept;
 
     if (expect_miss) begin
-      if (phase != WRITE) busy_misses++;
+      if (phase == ASLEEP) asleep_misses++;
+      else if (phase != WRITE) busy_misses++;
       else if (sample_read[slot(target)]) second_read_misses++;
       else invalid_misses++;
     end
@@ -518,15 +529,24 @@ module tb_lerix_channel;
     trigger(5, 1'b1, "first sample after the wake-up");
 
     // Power-down in a re-read with the clock running
+    // Triggers in PD and in the two BX after PD falls, before the controller is awake, must
+    // each give MISS.
     wait_bx(20);
     trigger_on(10, -1, "re-read cut by PD");
     wait_bx(2);
     PD = 1'b1;
     wait_bx(2);
     trigger(5, 1'b0, "during PD");
-    wait_bx(3);
+    trigger(12, 1'b0, "during PD, next BX");
+    wait_bx(2);
     PD = 1'b0;
-    wake_up("wake after PD in a re-read");
+    fork
+      wake_up("wake after PD in a re-read");
+      begin
+        trigger(8, 1'b0, "first BX after PD falls");
+        trigger(8, 1'b0, "second BX after PD falls");
+      end
+    join
     trigger(3, 1'b0, "sample of the wake-up");
     trigger(19, 1'b0, "sample of the PD time");
     trigger(30, 1'b0, "sample written before PD");
@@ -538,7 +558,9 @@ module tb_lerix_channel;
     // the valid flags keep out of a re-read.
     wait_bx(30);
     RST_N = 1'b0;
-    wait_bx(3);
+    wait_bx(1);
+    trigger(5, 1'b0, "in reset, no MISS");
+    wait_bx(1);
     RST_N = 1'b1;
     wake_up("wake after reset while writing");
     trigger(25, 1'b0, "sample written before the reset");
@@ -558,6 +580,7 @@ module tb_lerix_channel;
     cover_count("triggers refused while busy", busy_misses, 5);
     cover_count("triggers refused on invalid samples", invalid_misses, 8);
     cover_count("second reads refused", second_read_misses, 2);
+    cover_count("triggers refused in PD or before the wake-up", asleep_misses, 4);
     cover_count("wake-ups", wakeups, 4);
 
     $display("%0d passed, %0d failed", passed, failed);

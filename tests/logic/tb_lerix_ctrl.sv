@@ -65,11 +65,11 @@ module tb_lerix_ctrl;
     m_bx = 0;
     m_run_edges = 0;
     m_valid_out = 1'b0;
-    m_miss = 1'b0;
     foreach (m_cell_valid[i]) m_cell_valid[i] = 1'b0;
     if (pointer_reset) begin
       m_wp = 0;
       m_reset_edges = 0;
+      m_miss = 1'b0;
     end
   endfunction
 
@@ -77,10 +77,15 @@ module tb_lerix_ctrl;
     int wp_before, ra;
     bit accept, writable;
 
+    // MISS shares the pointer's reset, so a trigger in PD or before the wake-up is refused too
     wp_before = m_wp;
     if (RST_N) begin
-      if (m_reset_edges >= 2) m_wp = (m_wp + 1) % 32;
-      else m_reset_edges++;
+      if (m_reset_edges >= 2) begin
+        m_wp = (m_wp + 1) % 32;
+        m_miss = TRIG;
+      end else begin
+        m_reset_edges++;
+      end
     end
     if (!RST_N || PD) return;
 
@@ -244,7 +249,7 @@ module tb_lerix_ctrl;
                 $sformatf("%s: trigger not accepted (BUSY %b MISS %b)", name, BUSY, MISS));
     else
       pass_fail(MISS === 1'b1 && (BUSY || IS),
-                $sformatf("%s: trigger accepted, MISS %b", name, MISS));
+                $sformatf("%s: trigger not refused, MISS %b", name, MISS));
   endtask
 
   // The release is counted from the falling edge where it happens, so the first rising edge
@@ -387,7 +392,8 @@ module tb_lerix_ctrl;
     trigger(15, 1'b0, "cell of the wake-up");
 
     // Power-down during a re-read with the clock running
-    // HIRANGE is high, so CS must return as soon as PD clears the sequencer.
+    // HIRANGE is high, so CS must return as soon as PD clears the sequencer. Triggers in PD
+    // and in the two BX of the wake-up synchroniser must each give MISS.
     wait_bx(10);
     HIRANGE = 1'b1;
     trigger(3, 1'b1, "re-read cut by PD");
@@ -397,20 +403,35 @@ module tb_lerix_ctrl;
     #1;
     check_power_down("PD in a re-read");
     for (int bx = bx_count; bx < bx_count + 4; bx++) expected_read[bx] = -1;
-    wait_bx(7);
+    wait_bx(3);
+    trigger(4, 1'b0, "PD high, clock running");
+    trigger(9, 1'b0, "PD high, next BX");
+    wait_bx(2);
     PD = 1'b0;
-    check_wakeup("wake after PD in a re-read");
+    fork
+      check_wakeup("wake after PD in a re-read");
+      begin
+        trigger(6, 1'b0, "first BX after PD falls");
+        trigger(7, 1'b0, "second BX after PD falls");
+      end
+    join
     HIRANGE = 1'b0;
     wait_bx(40);
     trigger(15, 1'b1, "first re-read after the PD cycle");
     wait_bx(20);
 
     // Reset while writing
+    // RST_N holds MISS low, so a trigger in reset is dropped without it.
     #10;
     RST_N = 1'b0;
     #1;
     check_power_down("reset while writing");
-    wait_bx(4);
+    wait_bx(1);
+    TRIG = 1'b1;
+    wait_bx(2);
+    TRIG = 1'b0;
+    pass_fail(MISS === 1'b0, $sformatf("trigger in reset: MISS %b", MISS));
+    wait_bx(1);
     RST_N = 1'b1;
     check_wakeup("wake after reset while writing");
     wait_bx(35);

@@ -31,8 +31,10 @@ Plan review
      - ``rtl/lerix_ctrl.sv`` counts every BX modulo 32, clears the flags of cells passed in dead
        time or power-down, and answers a trigger on an invalid cell or while BUSY with MISS.
      - ``tests/logic/tb_lerix_ctrl.sv`` (back-to-back triggers, LAT 1 and 31, wrap, PD); the
-       channel bench's back-to-back trigger pairs. The logic row of the specification (bench
-       around the model) is not built yet.
+       channel bench's back-to-back trigger pairs; ``logic.failures``, the bench around the
+       controller and the model (every LAT from 1 to 31, back-to-back triggers, triggers while
+       BUSY, on invalid cells and in power-down, four pointer laps, PD with the clock stopped).
+       The planted fault ``ctrl_read_address`` (the read address one BX too old) fails it.
    * - R3
      - Opening RS freezes sqrt(kT C_in) on C1, about 1400 e a side, which only the
        pseudo-resistor would remove.

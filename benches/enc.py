@@ -3,7 +3,6 @@
 import dataclasses
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,13 +11,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lerix import noise  # noqa: E402
+from lerix.bench import BenchError, channel, netlists, ngspice, settings  # noqa: E402
 from lerix.spice import NUMBER, SpiceError, read_figures, read_noise, read_table  # noqa: E402
 
 # ngspice has no periodic noise analysis and its devices are silent in transient, so
 # the channel is held in fixed states and each .noise spectrum is weighted by the way
 # the pipeline samples it.
-UPPER = ["cells/lerix_core.spice", "cells/lerix_pipeline.spice", "cells/lerix_channel.spice"]
-CONTROLS = ["is", "sr", "cs", "rs", "soft", "ls", "lr"] + [f"wl{n}" for n in range(32)]
 STATES = {
     "write": {"is", "wl0"},
     "closed": {"sr", "ls", "lr", "wl0"},
@@ -38,70 +36,6 @@ C1_NOMINAL = 300e-15
 # Latch capacitors as drawn in lerix_latch, Ch with the follower gate
 LATCH_CL = 2e-12
 LATCH_HOLD = 0.135e-12 + 20e-15
-
-ERROR = re.compile(r"^\s*(error|fatal)\b|warning from checkvalid|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"singular matrix|unable to (open|find)|could not find|unknown subckt|iteration limit reached", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
-def subcircuits(text):
-    """Names that a netlist defines and names that its instances use."""
-    text = re.sub(r"\n\s*\+", " ", text)
-    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-    used = set()
-    for line in text.splitlines():
-        words = [word for word in re.sub(r"\s[;$].*", "", line).split() if "=" not in word]
-        if len(words) > 1 and words[0][0] in "xX":
-            used.add(words[-1].lower())
-    return defined, used
-
-
-def uppers(root, netlist):
-    """Levels above the listed cells that the netlist does not define itself.
-
-    Once a cell is drawn, the netlist holds its extraction, so the level of the same
-    name under cells/ is left out. A file that defines a cell the netlist already holds
-    next to one it lacks can't be split, and fails on the check for doubles.
-    """
-    defined = subcircuits(netlist)[0]
-    return [root / name for name in UPPER
-            if not (root / name).is_file() or not subcircuits((root / name).read_text())[0] <= defined]
-
-
-def doubles(texts):
-    """Fail on a subcircuit that the given netlists define more than once."""
-    seen = {}
-    for source, text in texts.items():
-        for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text):
-            seen.setdefault(name.lower(), []).append(source)
-    twice = {name: sources for name, sources in seen.items() if len(sources) > 1}
-    if twice:
-        raise BenchError("defined twice: " + "; ".join(f"{name} in {' and '.join(map(str, sources))}"
-                                                        for name, sources in sorted(twice.items())))
-
-
-def schematics(root, texts):
-    """Files under cells/ for the subcircuits that the given netlists use and don't define."""
-    files = []
-    while True:
-        defined, used = set(), set()
-        for text in [*texts, *(path.read_text() for path in files)]:
-            names = subcircuits(text)
-            defined |= names[0]
-            used |= names[1]
-        found = [root / "cells" / f"{name}.spice" for name in sorted(used - defined)]
-        found = [path for path in found if path.is_file() and path not in files]
-        if not found:
-            break
-        files += found
-
-    missing = sorted(name for name in used - defined if not name.startswith("sky130_"))
-    if missing:
-        raise BenchError(f"no subcircuit for {', '.join(missing)}")
-    return files
 
 
 def capacitance(text):
@@ -127,19 +61,7 @@ def deck(state, header, netlist, levels, leaves=(), hold=None, strip=10e-12):
              *(f'.include "{path}"' for path in leaves),
              *(f'.include "{path}"' for path in levels),
              ".options sparse", ""]
-
-    lines += ["* Supplies and controls",
-              "vdda vdda 0 {vdd}", "vssa vssa 0 0", "vddd vddd 0 {vddd}", "vssd vssd 0 0",
-              "vcm vcm 0 0.6", "vpd pd 0 0"]
-    lines += [f"v{name} {name} 0 {{vddd}}" if name in STATES[state] else f"v{name} {name} 0 0" for name in CONTROLS]
-
-    lines += ["", "* Strip, dummy and charge",
-              f"cstripp farp vssa {strip:.6g}", "rstripp farp inp 50",
-              f"cstripn farn vssa {strip:.6g}", "rstripn farn inn 50",
-              "iq 0 farp dc 0 ac 1",
-              "", "* Output load",
-              "cloadp aoutp vssa 1p", "cloadn aoutn vssa 1p", "",
-              "xch inp inn aoutp aoutn vcm pd " + " ".join(CONTROLS) + " vdda vssa vddd vssd lerix_channel"]
+    lines += channel(STATES[state], strip)
 
     if hold:
         lines += ["", "* Input hold",
@@ -188,31 +110,20 @@ class Soft:
     dc: tuple
 
 
-def ngspice(state, folder, text, outputs):
+def simulate_state(state, folder, text, outputs):
+    """Run one state's deck and return the inputs' operating point."""
     path = folder / f"enc_{state}.sp"
     path.write_text(text)
-    for old in outputs:
-        (folder / old).unlink(missing_ok=True)
-    log = folder / f"enc_{state}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out on {path}") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    failures = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if done.returncode or failures:
-        raise BenchError(f"ngspice failed on {path.name} ({failures[0] if failures else f'exit {done.returncode}'}); see {log}")
-
-    inputs = read_figures(text, wanted="in[pn]_dc")
+    log = ngspice(path, outputs)
+    inputs = read_figures(log, wanted="in[pn]_dc")
     if not {"inp_dc", "inn_dc"} <= set(inputs):
-        raise BenchError(f"{log} holds no operating point of the inputs")
+        raise BenchError(f"{path.with_suffix('.log')} holds no operating point of the inputs")
     return inputs["inp_dc"], inputs["inn_dc"]
 
 
 def simulate(state, folder, header, netlist, levels, leaves, strip, hold=None):
     text = deck(state, header, netlist, levels, leaves, hold, strip)
-    inputs = ngspice(state, folder, text, (f"{state}_ac.dat", f"{state}_noise.dat"))
+    inputs = simulate_state(state, folder, text, (f"{state}_ac.dat", f"{state}_noise.dat"))
     transfer = read_table(folder / f"{state}_ac.dat", ["frequency", "impedance"])
     frequency, spectra = read_noise(folder / f"{state}_noise.dat")
     strip = spectra["strip_p"] + spectra["strip_n"]
@@ -221,7 +132,7 @@ def simulate(state, folder, header, netlist, levels, leaves, strip, hold=None):
 
 def simulate_soft(folder, header, netlist, levels, leaves, strip):
     text = deck("soft", header, netlist, levels, leaves, None, strip)
-    dc = ngspice("soft", folder, text, ("soft_ac.dat", "soft_noise.dat"))
+    dc = simulate_state("soft", folder, text, ("soft_ac.dat", "soft_noise.dat"))
     names = ["far", "node", "across"]
     table = read_table(folder / "soft_ac.dat", ["frequency", *(f"{name}_{part}" for name in names for part in ("re", "im"))])
     frequency, spectra = read_noise(folder / "soft_noise.dat")
@@ -232,31 +143,15 @@ def simulate_soft(folder, header, netlist, levels, leaves, strip):
     return Soft(frequency, inputs, phasors, dc)
 
 
-def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP") if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    root = Path.cwd()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    temperature = noise.kelvin(float(os.environ["SIGNOFF_TEMP"]))
-    strip = capacitance(os.environ.get("LERIX_CD", "10p"))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    levels = uppers(root, netlist.read_text())
-    for path in levels:
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-
-    # Leaf cells that the bench does not list are simulated from their schematics.
-    texts = {netlist: netlist.read_text(), **{path: path.read_text() for path in levels}}
-    leaves = schematics(root, list(texts.values()))
-    doubles({**texts, **{path: path.read_text() for path in leaves}})
-    write = simulate("write", folder, header, netlist, levels, leaves, strip)
-    closed = simulate("closed", folder, header, netlist, levels, leaves, strip, write.inputs)
-    opened = simulate("open", folder, header, netlist, levels, leaves, strip, write.inputs)
-    soft = simulate_soft(folder, header, netlist, levels, leaves, strip)
+def estimate(root, folder, header, netlist, celsius, strip):
+    """The ENC estimate and its parts, as notes and figures in the order they are printed."""
+    temperature = noise.kelvin(celsius)
+    nets = netlists(root, header, netlist)
+    circuit = (nets.header, nets.netlist, nets.levels, nets.leaves, strip)
+    write = simulate("write", folder, *circuit)
+    closed = simulate("closed", folder, *circuit, write.inputs)
+    opened = simulate("open", folder, *circuit, write.inputs)
+    soft = simulate_soft(folder, *circuit)
 
     # Sanity of the four states
     c1, corner = noise.write_transfer(write.transfer["frequency"], write.transfer["impedance"])
@@ -318,22 +213,34 @@ def main():
         "latch": noise.enc_latch(LATCH_CL, LATCH_HOLD, gain, temperature),
     }
 
-    print("note: an estimate from .noise of the channel in fixed write, re-read and soft reset states, "
-          "since ngspice has no periodic noise analysis")
-    if leaves:
-        print(f"note: {', '.join(path.stem for path in leaves)} simulated from their schematics")
-    print(f"strip_pf = {strip * 1e12:.4g}")
-    print(f"c1_ff = {c1 * 1e15:.4g}")
-    print(f"pr_corner_hz = {corner:.4g}")
-    print(f"soft_kohm = {1e-3 / conductance:.4g}")
-    print(f"soft_tau_ns = {tau * 1e9:.4g}")
-    print(f"input_pf = {node * 1e12:.4g}")
-    print(f"input_nv = {np.sqrt(noise.interpolate(frequency, soft.inputs, np.array([1 / (2 * np.pi * tau)]))[0]) * 1e9:.4g}")
-    for name, value in frozen.items():
-        print(f"reset_{name}_e = {value:.4g}")
-    for name, value in terms.items():
-        print(f"enc_{name}_e = {value:.4g}")
-    print(f"enc_e = {noise.quadrature(*terms.values()):.4g}")
+    notes = ["an estimate from .noise of the channel in fixed write, re-read and soft reset states, "
+             "since ngspice has no periodic noise analysis"]
+    if nets.leaves:
+        notes.append(f"{', '.join(path.stem for path in nets.leaves)} simulated from their schematics")
+    figures = {
+        "strip_pf": strip * 1e12,
+        "c1_ff": c1 * 1e15,
+        "pr_corner_hz": corner,
+        "soft_kohm": 1e-3 / conductance,
+        "soft_tau_ns": tau * 1e9,
+        "input_pf": node * 1e12,
+        "input_nv": np.sqrt(noise.interpolate(frequency, soft.inputs, np.array([1 / (2 * np.pi * tau)]))[0]) * 1e9,
+        **{f"reset_{name}_e": value for name, value in frozen.items()},
+        **{f"enc_{name}_e": value for name, value in terms.items()},
+        "enc_e": noise.quadrature(*terms.values()),
+    }
+    return notes, figures
+
+
+def main():
+    given = settings(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"])
+    strip = capacitance(os.environ.get("LERIX_CD", "10p"))
+    notes, figures = estimate(Path.cwd(), Path(given["SIGNOFF_DIR"]), given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"],
+                              float(given["SIGNOFF_TEMP"]), strip)
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -254,36 +254,6 @@ def test_garbled_strip_capacitance_fails(text):
         enc.capacitance(text)
 
 
-def test_leaf_schematics_are_found(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells/lerix_amp.spice").write_text(
-        ".subckt lerix_amp a b\nXM1 a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15  ; long name=\n"
-        "Xbuf a\n+ b lerix_buf\n.ends\n")
-    (tmp_path / "cells/lerix_buf.spice").write_text(".subckt lerix_buf a b\nR1 a b 1k\n.ends\n")
-    top = "Xamp in out lerix_amp\nXown in out lerix_own\n.subckt lerix_own a b\n.ends\n"
-    assert enc.schematics(tmp_path, [top]) == [tmp_path / "cells/lerix_amp.spice", tmp_path / "cells/lerix_buf.spice"]
-
-
-def test_missing_subcircuit_fails(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells/lerix_amp.spice").write_text("* defines something else\n.subckt lerix_other a\n.ends\n")
-    with pytest.raises(enc.BenchError, match="lerix_amp, lerix_gone"):
-        enc.schematics(tmp_path, ["Xamp in lerix_amp\nXgone in lerix_gone\n"])
-
-
-@pytest.mark.parametrize("line, failed", [
-    ("Error: no such vector onoise_spectrum", True),
-    ("Warning: singular matrix:  check node xch.xlatch.lp", True),
-    ("doAnalyses: iteration limit reached", True),
-    ("noise simulation(s) aborted", True),
-    ("Warning from checkvalid: vector v(inp) is not available or has zero length.", True),
-    ("Warning: Dynamic gmin stepping failed", False),
-    ("Note: True gmin stepping completed", False),
-])
-def test_ngspice_failures_are_recognised(line, failed):
-    assert bool(enc.ERROR.search(line)) == failed
-
-
 def run_enc(folder, **settings):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment |= settings
@@ -306,31 +276,9 @@ def test_enc_fails_without_the_channel(tmp_path):
     assert "enc_e" not in done.stdout
 
 
-# Upper levels and drawn cells
+# Drawn cells
 
 CASES = ROOT / "tests/cases"
-
-
-def test_extracted_core_replaces_its_schematic():
-    text = (CASES / "enc_core_extracted.spice").read_text()
-    levels = enc.uppers(ROOT, text)
-    assert levels == [ROOT / "cells/lerix_pipeline.spice", ROOT / "cells/lerix_channel.spice"]
-    leaves = enc.schematics(ROOT, [text, *(path.read_text() for path in levels)])
-    assert ROOT / "cells/lerix_ota.spice" not in leaves and ROOT / "cells/lerix_latch.spice" in leaves
-    enc.doubles({"netlist": text, **{path: path.read_text() for path in [*levels, *leaves]}})
-
-
-def test_schematic_netlist_keeps_every_upper_level():
-    text = (ROOT / "cells/lerix_ota.spice").read_text()
-    assert enc.uppers(ROOT, text) == [ROOT / name for name in enc.UPPER]
-
-
-def test_cell_defined_twice_fails():
-    text = (CASES / "enc_core_twice.spice").read_text()
-    with pytest.raises(enc.BenchError, match="defined twice: lerix_core in netlist and netlist"):
-        enc.doubles({"netlist": text})
-    with pytest.raises(enc.BenchError, match="lerix_ota in a and b"):
-        enc.doubles({"a": ".subckt lerix_ota a\n.ends\n", "b": ".SUBCKT LERIX_OTA b\n.ends\n", "c": ".subckt x\n.ends\n"})
 
 
 def test_enc_stops_on_a_cell_defined_twice(tmp_path):

@@ -61,8 +61,12 @@ check: build
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# The model against the transistors at every corner
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j $(JOBS)
+
 # Parts of the specification not built yet; each is listed in signoff/pending
-model logic flow:
+logic flow:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -28,7 +28,11 @@ lerix_cell are simulated from their schematics. Worst is the value nearest the l
 corners (and mismatch samples where it has them), and the margin is its distance from the limit.
 That run ended SIGNOFF PASS on lerix_core.toml and SIGNOFF OPEN on lerix.toml, where only the
 model, logic and flow rows, which are not built yet, stand in `signoff/pending`. Every planted
-fault in the two configurations was caught.
+fault in the two configurations was caught. The two model rows came later, from
+`signoff sim signoff/lerix.toml model --corner CORNER --samples 0` at each corner, not from that
+CI run: the model's parameters come from block simulations at the corner, and its gain is within
+1.00%, 2.02% and 0.36% of the transistor re-read at tt, ss_cold and ff_hot
+(doc/notes/model-bench.md).
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
@@ -52,7 +56,9 @@ fault in the two configurations was caught.
 | High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.198 fC | tt | 51% | extracted core |
 | Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.21 mV | tt | 96% | extracted core |
 | Output common mode before writing resumes, pattern (own row) | at most 5 mV | 0.43 mV | ss_cold | 91% | extracted core |
-| Model, logic and flow rows | | not measured | | | not built yet |
+| Model re-read gain against the transistors | at most 3% | 2.02% | ss_cold | 33% | model, extracted core |
+| Nonlinearity over ±20 fC on the model, stretch | at most 1% | 0.005% | tt | 99% | model |
+| Logic and flow rows | | not measured | | | not built yet |
 
 signoff names every netlist "schematic" in its figure table; the core in those benches is the
 extracted one, as lerix.toml lists it with its layout. The high-range figure is 0.005 fC on the
@@ -138,7 +144,8 @@ core, the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest
 | `make pex` | the core's own extraction, build/pex/lerix_core.spice: Magic's netlist less the MIM plate term (about 6 s) |
 | `make layout-picture` | doc/lerix_core.png from the built GDS |
 | `make crossings` | the block benches at the crossings (crossings/lerix_crossings.toml), written to doc/notes/crossings.md; not part of CI |
-| `make model`, `make logic`, `make flow` | not built yet; each fails and names `signoff/pending` |
+| `make model` | the model bench at every corner: block simulations give the model's parameters, the model re-reads in Icarus, and a transistor re-read is compared (about 3 min a corner, three ngspice runs at a time) |
+| `make logic`, `make flow` | not built yet; each fails and names `signoff/pending` |
 
 ## Repository
 
@@ -146,7 +153,7 @@ core, the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: lerix_ota, lerix_feedback, lerix_core, lerix_cell, lerix_pipeline, lerix_latch, lerix_bias, lerix_channel |
 | `rtl/` | lerix_ctrl.sv, the controller |
-| `benches/` | plain ngspice decks, the d_cosim wrapper, and the two Python benches (enc, channel post-processing) |
+| `benches/` | plain ngspice decks and their shared parts in `benches/lib/`, the d_cosim wrapper, the model's re-read testbench, and the Python benches (enc, model, channel post-processing) |
 | `layout/` | lerix_core.tcl, the Magic script that draws the core, and picture.py for its PNG |
 | `lerix/` | Python measurement and noise code, and mimfix.py, the core's own extraction |
 | `signoff/` | lerix.toml, lerix_core.toml (the drawn core), the locked limits, and the pending list |

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -304,22 +302,15 @@ def test_core_ramps_carry_their_charge():
     assert "Vis is 0 0" in text and "lerix_strip" in text
 
 
-def run_model(folder, **settings):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment |= settings
-    return subprocess.run([sys.executable, str(ROOT / "benches/model.py")], env=environment, cwd=folder,
-                          capture_output=True, text=True, timeout=60)
-
-
-def test_model_fails_without_its_settings(tmp_path):
-    done = run_model(tmp_path)
+def test_model_fails_without_its_settings(tmp_path, run_bench):
+    done = run_bench("benches/model.py", tmp_path)
     assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
     assert "gain_error_pct" not in done.stdout
 
 
-def test_model_fails_on_a_cell_defined_twice(tmp_path):
+def test_model_fails_on_a_cell_defined_twice(tmp_path, run_bench):
     (tmp_path / "header.spice").write_text(".temp 27\n")
-    done = run_model(ROOT, SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(CASES / "enc_core_twice.spice"),
-                     SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27", SIGNOFF_CORNER="tt")
+    done = run_bench("benches/model.py", ROOT, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                     SIGNOFF_NETLIST=str(CASES / "enc_core_twice.spice"), SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27", SIGNOFF_CORNER="tt")
     assert done.returncode != 0 and "defined twice: lerix_core" in done.stderr
     assert "gain_error_pct" not in done.stdout and not list(tmp_path.glob("*.sp"))

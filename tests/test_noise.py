@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -254,24 +252,17 @@ def test_garbled_strip_capacitance_fails(text):
         enc.capacitance(text)
 
 
-def run_enc(folder, **settings):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment |= settings
-    return subprocess.run([sys.executable, str(ROOT / "benches/enc.py")], env=environment, cwd=folder,
-                          capture_output=True, text=True, timeout=60)
-
-
-def test_enc_fails_without_its_settings(tmp_path):
-    done = run_enc(tmp_path)
+def test_enc_fails_without_its_settings(tmp_path, run_bench):
+    done = run_bench("benches/enc.py", tmp_path)
     assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
     assert "enc_e" not in done.stdout
 
 
-def test_enc_fails_without_the_channel(tmp_path):
+def test_enc_fails_without_the_channel(tmp_path, run_bench):
     (tmp_path / "header.spice").write_text(".temp 27\n")
     (tmp_path / "cells.spice").write_text("* no cells\n")
-    done = run_enc(tmp_path, SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice",
-                   SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
+    done = run_bench("benches/enc.py", tmp_path, SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice",
+                     SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
     assert done.returncode != 0 and "lerix_core.spice is missing" in done.stderr
     assert "enc_e" not in done.stdout
 
@@ -281,9 +272,9 @@ def test_enc_fails_without_the_channel(tmp_path):
 CASES = ROOT / "tests/cases"
 
 
-def test_enc_stops_on_a_cell_defined_twice(tmp_path):
+def test_enc_stops_on_a_cell_defined_twice(tmp_path, run_bench):
     (tmp_path / "header.spice").write_text(".temp 27\n")
-    done = run_enc(ROOT, SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(CASES / "enc_core_twice.spice"),
-                   SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
+    done = run_bench("benches/enc.py", ROOT, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                     SIGNOFF_NETLIST=str(CASES / "enc_core_twice.spice"), SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
     assert done.returncode != 0 and "defined twice: lerix_core" in done.stderr
     assert "enc_e" not in done.stdout and not list(tmp_path.glob("*.sp"))

@@ -313,7 +313,7 @@ def main():
         for name, job in jobs.items():
             try:
                 job.result()
-            except Exception as error:  # noqa: BLE001 -- every block's failure is reported, then the bench fails
+            except Exception as error:  # noqa: BLE001, every failure is named before the bench stops
                 failures.append(f"{name}: {error}")
         if failures:
             raise BenchError("; ".join(failures))

@@ -26,8 +26,9 @@ large-signal current would bend the ramp long before the output stage does.
 
 ## Results
 
-Each row is one run of `signoff sim signoff/lerix.toml model --corner CORNER --samples 0`, with
-the core from its own extraction.
+The figures come from `make model JOBS=1`, which ran the corners one after another (10 min in
+all, 14 min of CPU), with the core from its own extraction. Runs of single corners gave the same
+figures.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -48,7 +49,7 @@ the core from its own extraction.
 | Transistor gain (mV/fC) | 6.689 | 5.810 | 7.570 |
 | Gain error (%, limit 3) | 1.00 | 2.02 | 0.36 |
 | Nonlinearity (%, stretch limit 1) | 0.005 | 0.0006 | 0.0008 |
-| Bench wall time (s, 3 processes) | 191 | 158 | 185 |
+| Bench wall time (s, 3 processes) | 193 | 213 | 193 |
 
 The transistor gains are the reread bench's own figures at each corner (6.689 mV/fC at tt in
 `signoff sim signoff/lerix.toml reread --corner tt --samples 0`), since the bench runs the reread

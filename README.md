@@ -29,8 +29,8 @@ corners (and mismatch samples where it has them), and the margin is its distance
 That run ended SIGNOFF PASS on lerix_core.toml and SIGNOFF OPEN on lerix.toml, where only the
 model, logic and flow rows, which are not built yet, stand in `signoff/pending`. Every planted
 fault in the two configurations was caught. The two model rows came later, from `make model`,
-not from that CI run: the model's parameters come from block simulations at the corner, and its gain is within
-1.00%, 2.02% and 0.36% of the transistor re-read at tt, ss_cold and ff_hot
+not from that CI run: the model's parameters come from block simulations at the corner, and its
+gain is within 1.00%, 2.02% and 0.36% of the transistor re-read at tt, ss_cold and ff_hot
 (doc/notes/model-bench.md).
 
 | Row | Limit | Worst | Where | Margin | Netlist |

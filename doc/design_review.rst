@@ -52,8 +52,9 @@ Plan review
      - blocking
      - 100 fF units (C1 3, Cs 7); the pseudo-resistor path opens with IS; open-loop gain near
        76 dB.
-     - ``reread.gain_mv_fc`` at every corner and over 10 mismatch samples. The model's
-       corner-by-corner gain chain is not built yet.
+     - ``reread.gain_mv_fc`` at every corner and over 10 mismatch samples; ``model.gain_error_pct``,
+       the real-number model's gain chain from block simulations at each corner against a
+       transistor re-read (doc/notes/model-bench.md).
    * - R5
      - The rise budget assumed 10.6 pF on the input and one cell of load.
      - major
@@ -258,6 +259,33 @@ schematic.
      - A fault in a block the model simulates moves the model and the transistors alike, so the
        model row would not catch it.
      - major
-     - The model's circuit fault is a slip in a part the model takes no parameter from. It belongs
-       to the real-number model, which is not built yet.
-     - Not covered yet: listed in ``signoff/pending`` (``model``, ``fault-model``).
+     - The model's circuit fault is a slip in a part the model takes no parameter from: the
+       pipeline's re-read switches wired uncrossed, so each bus returns to the input that its own
+       output does not feed. The model's blocks (core, cell, latch, bias) are untouched, while the
+       transistor re-read step changes sign (-6.76 mV/fC at tt in ``signoff sim`` of the reread
+       bench on a patched copy).
+     - The planted fault ``pipeline_reread_uncrossed`` must fail ``model_gain``.
+
+Logic bench
+-----------
+
+The self-checking bench around the controller and the model was run against the plan's trigger
+and power-down rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The logic bench around the model found that a trigger while PD is high, or in the two BX
+       after PD falls, got no MISS, although BUSY is high and the plan refuses such a trigger with
+       a MISS pulse.
+     - minor
+     - MISS has its own register, reset only with the write pointer (doc/notes/miss-in-power-down.md).
+     - ``logic.failures`` and ``tests/logic/tb_lerix_ctrl.sv`` (triggers in power-down and in the
+       two BX after it).

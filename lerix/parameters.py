@@ -185,7 +185,11 @@ def nonlinearity(charge, step):
 
 
 def gain_error(model, transistor):
-    """Model gain error against the transistors, %."""
-    if not transistor > 0 or not np.isfinite(model):
+    """Model gain error against the transistors, %.
+
+    A transistor gain of the wrong sign is a live re-read that disagrees with the model, so it
+    gives an error (200% for an exact flip); only a zero or missing one gives none.
+    """
+    if not np.isfinite(transistor) or transistor == 0 or not np.isfinite(model):
         raise ParameterError(f"no gain error from a model gain of {model} and a transistor gain of {transistor}")
-    return 100 * abs(model - transistor) / transistor
+    return 100 * abs(model - transistor) / abs(transistor)

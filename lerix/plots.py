@@ -2,7 +2,8 @@
 
 enc: ENC against strip capacitance, from make enc-sweep (build/enc_sweep/CD/tt_temp_T/command.log).
 wake: the wake-up transient, rerunning the wake bench's tt deck from signoff sim with its waves kept.
-transfer: the re-read output against charge over +-20 fC, from the model bench's logs.
+transfer: the re-read output against charge over +-20 fC, from the model bench's runs
+(model_reread.log and command.log of each corner).
 """
 
 import argparse
@@ -90,14 +91,19 @@ def plot_enc(folder, out):
 def plot_transfer(folder, out):
     plt, fig, axis = figure()
     for corner in CORNERS:
-        path = Path(folder) / corner / "command.log"
-        if not path.is_file():
-            raise PlotError(f"{path} is missing")
-        charge, step = transfer_points(path.read_text())
-        axis.plot(charge, step, label=f"model, {corner}")
+        model, bench = Path(folder) / corner / "model_reread.log", Path(folder) / corner / "command.log"
+        for path in (model, bench):
+            if not path.is_file():
+                raise PlotError(f"{path} is missing")
+        charge, step = transfer_points(model.read_text())
+        figures = read_figures(bench.read_text(), wanted="transistor_gain_mv_fc")
+        if "transistor_gain_mv_fc" not in figures:
+            raise PlotError(f"{bench} holds no transistor gain")
+        line, = axis.plot(charge, step, label=f"model, {corner}")
+        axis.plot([4], [4 * figures["transistor_gain_mv_fc"]], "o", color=line.get_color())
     axis.set_xlabel("Charge (fC)")
     axis.set_ylabel("AOUTP - AOUTN step (mV)")
-    axis.set_title("Re-read transfer")
+    axis.set_title("Re-read transfer; dots: transistors at 4 fC")
     axis.legend()
     fig.tight_layout()
     fig.savefig(out)

@@ -263,7 +263,12 @@ def test_gain_error_in_both_orders():
     assert parameters.gain_error(6.6, 6.0) == pytest.approx(10.0, rel=1e-9)
 
 
-@pytest.mark.parametrize("model_gain, transistor", [(6.6, 0), (6.6, -6.6), (np.nan, 6.6)])
+def test_gain_error_of_a_flipped_re_read():
+    assert parameters.gain_error(6.6, -6.6) == pytest.approx(200.0, rel=1e-9)
+    assert parameters.gain_error(6.76, -6.6) > 3
+
+
+@pytest.mark.parametrize("model_gain, transistor", [(6.6, 0), (6.6, np.nan), (np.nan, 6.6)])
 def test_gain_error_without_a_transistor_gain_fails(model_gain, transistor):
     with pytest.raises(ParameterError):
         parameters.gain_error(model_gain, transistor)

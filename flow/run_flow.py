@@ -11,12 +11,23 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lerix.flow import FlowError, figures, format_figures, load_metrics, read_report  # noqa: E402
+from lerix.flow import (MIN_ANNOTATED_PCT, FlowError, activity_run, annotated_pct,  # noqa: E402
+                        figures, format_figures, load_metrics, power_total, read_report,
+                        vcd_span_ns)
 
 CONFIG = ROOT / "flow" / "config.mk"
 NUM_CORES = 2
 TIMEOUT_S = 1800
 STAGE_PATH = Path("sky130hd") / "lerix_ctrl" / "base"
+
+# Activity run for the typical power
+ACTIVITY_BENCH = ROOT / "tests" / "logic" / "tb_lerix_ctrl_activity.sv"
+ACTIVITY_SCOPE = "tb_lerix_ctrl_activity/dut"
+ACTIVITY_BX = 500
+BX_NS = 96.15
+POWER_SCRIPT = ROOT / "flow" / "power_typ.tcl"
+TYP_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+STEP_TIMEOUT_S = 300
 
 
 def work_folder():
@@ -65,18 +76,83 @@ def read_figures(work):
                    load_metrics(logs / "6_report.json"))
 
 
+def run_step(command, cwd, log_path, what, env=None):
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(command, cwd=cwd, env=env, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=STEP_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"{what} took over {STEP_TIMEOUT_S} s (log: {log_path})") from None
+    if result.returncode != 0:
+        raise FlowError(f"{what} failed with exit code {result.returncode} (log: {log_path})")
+    return read_report(log_path)
+
+
+def typical_power(work):
+    """Power at tt_025C_1v80 of the routed design, with activity from a run of its own netlist."""
+    results = (work / "results" / STAGE_PATH).resolve()
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    typ_lib = kit / "lib" / TYP_LIB
+    models = kit / "verilog"
+    for path in (typ_lib, models / "primitives.v", models / "sky130_fd_sc_hd.v"):
+        if not path.is_file():
+            raise FlowError(f"{path} is missing")
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    openroad = os.environ.get("OPENROAD_EXE") or shutil.which("openroad")
+    if iverilog is None or vvp is None or openroad is None:
+        raise FlowError("iverilog, vvp and openroad must be on PATH")
+
+    folder = (work / "power").resolve()
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+
+    # Gate-level run
+    # The routed netlist is simulated rather than the RTL, because only register outputs and
+    # ports keep their RTL names and the VCD would then set the activity of a few percent of
+    # the pins.
+    binary = folder / "activity.vvp"
+    run_step([iverilog, "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=",
+              f"-Ptb_lerix_ctrl_activity.RUN_BX={ACTIVITY_BX}", "-o", str(binary),
+              str(ACTIVITY_BENCH), str(results / "6_final.v"), str(models / "primitives.v"),
+              str(models / "sky130_fd_sc_hd.v")],
+             folder, folder / "compile.log", "compiling the activity testbench")
+    log = run_step([vvp, "-n", str(binary)], folder, folder / "activity.log",
+                   "the activity testbench")
+    triggers = activity_run(log, ACTIVITY_BX)
+
+    vcd = folder / "activity.vcd"
+    span = vcd_span_ns(read_report(vcd))
+    if abs(span - ACTIVITY_BX * BX_NS) > 0.5 * BX_NS:
+        raise FlowError(f"the VCD spans {span:.0f} ns, not {ACTIVITY_BX} BX")
+
+    # Power on the routed database
+    environment = dict(os.environ, LERIX_RESULTS=str(results), LERIX_POWER_REPORTS=str(folder),
+                       LERIX_TYP_LIB=str(typ_lib), LERIX_VCD=str(vcd),
+                       LERIX_VCD_SCOPE=ACTIVITY_SCOPE)
+    run_step([openroad, "-no_init", "-no_splash", "-exit", str(POWER_SCRIPT)], folder,
+             folder / "power_typ.log", "the typical power run", env=environment)
+    annotated = annotated_pct(read_report(folder / "activity_annotation.rpt"))
+    if annotated < MIN_ANNOTATED_PCT:
+        raise FlowError(f"the VCD sets the activity of {annotated:.1f}% of the pins only")
+    power = power_total(read_report(folder / "power_typ.rpt"))
+    return {"power_typ_uw": power * 1e6, "activity_annotated_pct": annotated}, triggers
+
+
 def main():
     work = work_folder()
     start = time.monotonic()
     try:
         run_flow(work)
         values, corners = read_figures(work)
+        typical, triggers = typical_power(work)
     except FlowError as error:
         sys.stderr.write(f"run_flow: {error}\n")
         return 1
+    values.update(typical)
     print(format_figures(values))
     sys.stderr.write(f"run_flow: worst setup at {corners['setup']}, worst hold at "
-                     f"{corners['hold']}, flow time {time.monotonic() - start:.0f} s, "
+                     f"{corners['hold']}, {triggers} triggers in {ACTIVITY_BX} BX for the "
+                     f"typical power, flow time {time.monotonic() - start:.0f} s, "
                      f"work folder {work}\n")
     return 0
 

@@ -8,8 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lerix.flow import (FlowError, figures, format_figures, load_metrics,  # noqa: E402
-                        read_report, route_violations, worst_slack)
+from lerix.flow import (FlowError, activity_run, annotated_pct, figures,  # noqa: E402
+                        format_figures, load_metrics, power_total, read_report,
+                        route_violations, vcd_span_ns, worst_slack)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -129,6 +130,98 @@ def test_report_that_disagrees_with_the_count_fails():
                          read_report(CASES / "flow_drc_clean.rpt"))
 
 
+# Typical power from the VCD run
+
+def power_report():
+    return read_report(CASES / "flow_power_typ.rpt")
+
+
+def test_typical_power_total():
+    assert power_total(power_report()) == pytest.approx(90.1022e-6, rel=1e-6)
+
+
+def test_power_report_that_does_not_add_up_fails():
+    # A Total row ten times its groups, then a group row ten times its own columns
+    with pytest.raises(FlowError, match="does not add up"):
+        power_total(power_report().replace("9.010220e-05", "9.010220e-04"))
+    with pytest.raises(FlowError, match="Clock row"):
+        power_total(power_report().replace("3.500010e-05", "3.500010e-04"))
+
+
+def test_negative_power_fails():
+    with pytest.raises(FlowError, match="negative"):
+        power_total(power_report().replace("1.000000e-10", "-1.000000e-10"))
+
+
+def test_cut_or_garbled_power_report_fails():
+    with pytest.raises(FlowError, match="no Total row"):
+        power_total(read_report(CASES / "flow_power_typ_cut.rpt"))
+    with pytest.raises(FlowError, match="no Clock row"):
+        power_total(power_report().replace("2.000000e-05 1.5", "2.00O000e-05 1.5"))
+    with pytest.raises(FlowError, match="two Total rows"):
+        power_total(power_report() + power_report().splitlines()[-2] + "\n")
+    with pytest.raises(FlowError):
+        power_total("")
+
+
+def test_annotated_share():
+    report = read_report(CASES / "flow_activity_annotation.rpt")
+    assert annotated_pct(report) == pytest.approx(97.987, abs=1e-3)
+    assert annotated_pct("vcd 52\nunannotated 1836\n") == pytest.approx(2.754, abs=1e-3)
+    assert annotated_pct("vcd 1850\nclock 38\nunannotated 0\n") == pytest.approx(97.987,
+                                                                                 abs=1e-3)
+
+
+def test_garbled_or_empty_annotation_fails():
+    with pytest.raises(FlowError, match="unread line"):
+        annotated_pct(read_report(CASES / "flow_activity_annotation_garbled.rpt"))
+    with pytest.raises(FlowError, match="no vcd"):
+        annotated_pct("unannotated 1888\n")
+    with pytest.raises(FlowError, match="no pin"):
+        annotated_pct("vcd 0\nunannotated 1888\n")
+    with pytest.raises(FlowError):
+        annotated_pct("")
+
+
+def activity_log():
+    return read_report(CASES / "flow_activity.log")
+
+
+def test_activity_run():
+    assert activity_run(activity_log(), 500) == 10
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("10 accepted, 0 refused", "9 accepted, 1 refused", "1 refused"),
+    ("10 accepted, 0 refused", "0 accepted, 0 refused", "0 triggers"),
+    ("bx = 500", "bx = 250", "250 BX"),
+    ("write_bx = 380", "write_bx = 0", "wrote in 0"),
+    ("triggers = 10 accepted, 0 refused\n", "", "0 'triggers' lines"),
+])
+def test_activity_run_that_is_off_fails(old, new, message):
+    with pytest.raises(FlowError, match=message):
+        activity_run(activity_log().replace(old, new), 500)
+
+
+def test_vcd_span():
+    vcd = read_report(CASES / "flow_activity.vcd")
+    assert vcd_span_ns(vcd) == pytest.approx(48075.0)
+
+
+def test_garbled_vcd_fails():
+    vcd = read_report(CASES / "flow_activity.vcd")
+    with pytest.raises(FlowError, match="timescale"):
+        vcd_span_ns(vcd.replace("10ps", "10 lightyears"))
+    with pytest.raises(FlowError, match="enddefinitions"):
+        vcd_span_ns(vcd.replace("$enddefinitions", "$comment"))
+    with pytest.raises(FlowError, match="backwards"):
+        vcd_span_ns(vcd.replace("#480850", "#5000000"))
+    with pytest.raises(FlowError, match="fewer than two"):
+        vcd_span_ns(vcd.split("#480850")[0])
+    with pytest.raises(FlowError):
+        read_report(CASES / "flow_absent.vcd")
+
+
 def test_script_without_the_flow_fails(tmp_path):
     environment = dict(os.environ, FLOW_HOME=str(tmp_path / "absent"), SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py")], env=environment,
@@ -136,3 +229,11 @@ def test_script_without_the_flow_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "no ORFS Makefile" in result.stderr
+
+
+def test_typical_power_without_a_routed_design_fails(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "flow"))
+    import run_flow
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", str(tmp_path)))
+    with pytest.raises(FlowError):
+        run_flow.typical_power(tmp_path)

@@ -330,7 +330,7 @@ def main():
 
     values = {
         "C1": write["feedback"], "C2": c2, "C_INPUT": write["input"], "GAIN": write["gain"],
-        "TAU_PR": 1 / (2 * np.pi * write["corner"]), "SWING": core["swing"],
+        "TAU_PR": 1 / (2 * np.pi * write["corner"]), "TAU_WRITE": 1 / (2 * np.pi * write["upper"]), "SWING": core["swing"],
         "C_CELL": cell_figures["c_cell"], "I_LEAK": cell_figures["i_leak"],
         "LATCH_G1": fit["g1"], "LATCH_G2": fit["g2"], "LATCH_G3": fit["g3"],
         "ENC": 0.0, "T_WAKE": core["t_wake"],
@@ -350,6 +350,7 @@ def main():
         "c_input_pf": values["C_INPUT"] * 1e12,
         "gain_open_loop": values["GAIN"],
         "tau_pr_us": values["TAU_PR"] * 1e6,
+        "tau_write_ns": values["TAU_WRITE"] * 1e9,
         "swing_mv": values["SWING"] * 1e3,
         "swing_positive_mv": core["swing_positive"] * 1e3,
         "swing_negative_mv": core["swing_negative"] * 1e3,

@@ -17,6 +17,7 @@ module model_reread;
   parameter real LATCH_G3 = 0.0;
   parameter real ENC = 0.0;
   parameter real T_WAKE = 0.5e-6;
+  parameter real TAU_WRITE = 0.0;
 
   // Charges of the transfer sweep, fC
   parameter real SWEEP_FROM = -20.0;
@@ -39,7 +40,7 @@ module model_reread;
   lerix_model #(
       .C1(C1), .C2(C2), .C_INPUT(C_INPUT), .GAIN(GAIN), .TAU_PR(TAU_PR), .SWING(SWING),
       .C_CELL(C_CELL), .I_LEAK(I_LEAK), .LATCH_G1(LATCH_G1), .LATCH_G2(LATCH_G2),
-      .LATCH_G3(LATCH_G3), .ENC(ENC), .T_WAKE(T_WAKE)
+      .LATCH_G3(LATCH_G3), .ENC(ENC), .T_WAKE(T_WAKE), .TAU_WRITE(TAU_WRITE)
   ) channel (.*);
 
   // Clock, first edge half a BX after start

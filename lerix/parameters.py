@@ -26,7 +26,8 @@ def write_transfer(frequency, inp, inn, outp, outn, midband, low=100.0, imaginar
     Q / v(out) is the effective feedback capacitance, and the current balance at INN,
     which has no source, gives C_INPUT / C1 = (v(outp) - v(inn)) / v(inn). The write
     equation C_eff = C1 + (C1 + C_INPUT) / GAIN then gives C1. The pseudo-resistor's
-    corner comes from the charge gain's low -3 dB point.
+    corner comes from the charge gain's low -3 dB point, and the write settling from its
+    upper one.
     """
     frequency = np.asarray(frequency, float)
     inp, inn, outp, outn = (np.asarray(value, complex) for value in (inp, inn, outp, outn))
@@ -39,6 +40,7 @@ def write_transfer(frequency, inp, inn, outp, outn, midband, low=100.0, imaginar
     index = _nearest(frequency, low)
     gain = abs(output[index] / (inp[index] - inn[index]))
     corner = noise.write_transfer(frequency, np.abs(output))[1]
+    upper = upper_corner(frequency, np.abs(output) * 2 * np.pi * frequency)
     middle = _nearest(frequency, midband, 0.07)
     effective = (1 / (2j * np.pi * frequency[middle] * output[middle])).real
     ratio = (outp[middle] - inn[middle]) / inn[middle]
@@ -49,7 +51,24 @@ def write_transfer(frequency, inp, inn, outp, outn, midband, low=100.0, imaginar
                              "not a real positive ratio")
 
     feedback = effective / (1 + (1 + ratio.real) / gain)
-    return {"gain": gain, "effective": effective, "corner": corner, "feedback": feedback, "input": ratio.real * feedback}
+    return {"gain": gain, "effective": effective, "corner": corner, "upper": upper, "feedback": feedback,
+            "input": ratio.real * feedback}
+
+
+def upper_corner(frequency, gain):
+    """Frequency above the peak of a band-pass magnitude where it falls 3 dB below the peak."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, float)
+    if len(frequency) < 3 or len(gain) != len(frequency) or not np.all(np.isfinite(gain)) or np.any(np.diff(frequency) <= 0):
+        raise ParameterError("the charge gain is missing, not finite or not on a rising sweep")
+    peak = int(np.argmax(gain))
+    if not gain[peak] > 0 or peak == len(gain) - 1:
+        raise ParameterError("the charge gain has no peak within the sweep")
+    level = gain[peak] / np.sqrt(2)
+    above = np.flatnonzero(gain[peak:] < level)
+    if not len(above):
+        raise ParameterError("the charge gain has no upper -3 dB corner within the sweep")
+    index = peak + above[0] - 1
+    return float(np.exp(np.interp(np.log(level), np.log(gain[index:index + 2])[::-1], np.log(frequency[index:index + 2])[::-1])))
 
 
 def output_bound(charge, output, share=0.9, step=0.01):

@@ -1,9 +1,9 @@
-// Real-number model of the Lerix channel: preamplifier, pipeline, latch and follower, driven by
-// the controller's switch lines. Charge enters through inject(). The preamplifier integrates it
-// on its feedback capacitance with the OTA's finite gain, the pseudo-resistor decays it while the
-// write path is closed, and each cell keeps the level its word line last held, with its own
-// capacitance, leakage and write noise. A re-read moves the cell charge back onto C1, and the
-// latch takes that step against the baseline it held when LR opened.
+// Real-number model of the Lerix channel: preamplifier, pipeline, latch and follower, driven by the
+// controller's switch lines. Charge enters through inject(). The preamplifier integrates it on its
+// feedback capacitance with the OTA's finite gain, the pseudo-resistor decays it while the write
+// path is closed, and each cell keeps the level its word line last held, less the part of the last
+// steps still settling, with its own capacitance, leakage and write noise. A re-read moves the cell
+// charge back onto C1, and the latch takes that step against the baseline it held when LR opened.
 `timescale 1ns / 1ps
 
 module lerix_model #(
@@ -20,6 +20,7 @@ module lerix_model #(
     parameter real LATCH_G3 = 0.0,          // per V^2
     parameter real ENC = 0.0,               // write noise, electrons rms
     parameter real T_WAKE = 0.5e-6,         // bias settling after PD falls, s
+    parameter real TAU_WRITE = 0.0,         // write settling, s (0 settles at once)
     parameter int SEED = 1
 ) (
     input  logic        PD,
@@ -40,6 +41,8 @@ module lerix_model #(
   // Channel state
   real level = 0.0;                         // OUTP - OUTN, V
   real level_time = 0.0;                    // s
+  real lag = 0.0;                           // injected step not yet on the output at lag_time, V
+  real lag_time = 0.0;                      // s
   real c2_level = 0.0;                      // level that C2 kept when switched out
   real baseline = 0.0;                      // level when LR opened
   real held = 0.0;                          // latch output step
@@ -110,8 +113,14 @@ module lerix_model #(
     level_time = time_now;
   endtask
 
+  // First-order write settling: each injected step reaches the output with TAU_WRITE
+  function automatic real unsettled(input real time_now);
+    if (TAU_WRITE <= 0.0) return 0.0;
+    return lag * $exp(-(time_now - lag_time) / TAU_WRITE);
+  endfunction
+
   task automatic store(input int k, input real time_now);
-    cell_level[k] = level + write_step(ENC * ELECTRON * gaussian());
+    cell_level[k] = level - unsettled(time_now) + write_step(ENC * ELECTRON * gaussian());
     cell_time[k] = time_now;
     cell_settled[k] = READY;
   endtask
@@ -133,8 +142,15 @@ module lerix_model #(
 
   // Charge from the strip
   task automatic inject(input real charge);
-    decay_to(now());
-    if (!PD && !RS && !SOFT) level = bounded(level + write_step(charge));
+    real time_now = now();
+    real previous;
+    decay_to(time_now);
+    if (!PD && !RS && !SOFT) begin
+      previous = level;
+      level = bounded(level + write_step(charge));
+      lag = unsettled(time_now) + level - previous;
+      lag_time = time_now;
+    end
     follow();
   endtask
 
@@ -163,6 +179,7 @@ module lerix_model #(
     // Hard and soft reset; the hard reset also clears C2 while it is in
     if (RS || SOFT) level = 0.0;
     if (RS && CS) c2_level = 0.0;
+    if (PD || RS || SOFT) lag = 0.0;
 
     // Re-read of a newly connected cell
     for (int k = 0; k < 32; k++)

@@ -98,6 +98,41 @@ def test_write_transfer_with_garbled_phasors_fails():
         parameters.write_transfer(FREQUENCY, *charge_amplifier(), 20e9)
 
 
+# Write settling
+
+def test_upper_corner_of_a_known_first_order_transfer():
+    # 1/C1 between a 6 kHz high pass and a 8 MHz low pass
+    s = 2j * np.pi * FREQUENCY
+    gain = np.abs(s / (s + 2 * np.pi * 6e3) / (1 + s / (2 * np.pi * 8e6)) / 300e-15)
+    assert parameters.upper_corner(FREQUENCY, gain) == pytest.approx(8e6, rel=0.01)
+
+
+def test_write_transfer_gives_the_closed_loop_corner():
+    # Loop gain 5000 C1 / (C1 + C_INPUT) on a 10 kHz pole
+    found = parameters.write_transfer(FREQUENCY, *charge_amplifier(), MIDBAND)
+    assert found["upper"] == pytest.approx(10e3 * (1 + 5000 * 300e-15 / 12.3e-12), rel=0.02)
+
+
+def test_model_stores_the_settled_part_of_a_hit(tmp_path):
+    # The hit lands 10.5 ns after its edge and the word line opens on the next one
+    settled = model.model_run(ROOT, tmp_path, {})[0]
+    lagging = model.model_run(ROOT, tmp_path, {"TAU_WRITE": 20e-9})[0]
+    assert lagging / settled == pytest.approx(1 - np.exp(-(96.15 - 10.5) / 20), rel=1e-4)
+
+
+def test_upper_corner_of_garbled_input_fails():
+    s = 2j * np.pi * FREQUENCY
+    gain = np.abs(s / (s + 2 * np.pi * 6e3) / (1 + s / (2 * np.pi * 8e6)))
+    with pytest.raises(ParameterError, match="no upper"):
+        parameters.upper_corner(FREQUENCY[:130], gain[:130])
+    with pytest.raises(ParameterError, match="no peak"):
+        parameters.upper_corner(FREQUENCY, np.abs(s / (s + 2 * np.pi * 6e3)))
+    with pytest.raises(ParameterError, match="not finite"):
+        parameters.upper_corner(FREQUENCY, np.where(FREQUENCY > 1e6, np.nan, gain))
+    with pytest.raises(ParameterError, match="missing"):
+        parameters.upper_corner(FREQUENCY, gain[:-1])
+
+
 # Output swing
 
 RAMP = np.linspace(0, 900e-15, 3001)

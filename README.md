@@ -28,10 +28,10 @@ lerix_cell are simulated from their schematics. Worst is the value nearest the l
 corners (and mismatch samples where it has them), and the margin is its distance from the limit.
 That run ended SIGNOFF PASS on lerix_core.toml and SIGNOFF OPEN on lerix.toml, where only the
 model, logic and flow rows, which are not built yet, stand in `signoff/pending`. Every planted
-fault in the two configurations was caught. The two model rows came later, from `make model`,
-not from that CI run: the model's parameters come from block simulations at the corner, and its
-gain is within 1.00%, 2.02% and 0.36% of the transistor re-read at tt, ss_cold and ff_hot
-(doc/notes/model-bench.md).
+fault in the two configurations was caught. The two model rows came later, from the model bench
+at each corner, not from that CI run: the model's parameters come from block simulations at the
+corner, and its gain is within 0.47%, 0.44% and 0.05% of the transistor re-read at tt, ss_cold and
+ff_hot (doc/notes/model-bench.md).
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ gain is within 1.00%, 2.02% and 0.36% of the transistor re-read at tt, ss_cold a
 | High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.198 fC | tt | 51% | extracted core |
 | Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.21 mV | tt | 96% | extracted core |
 | Output common mode before writing resumes, pattern (own row) | at most 5 mV | 0.43 mV | ss_cold | 91% | extracted core |
-| Model re-read gain against the transistors | at most 3% | 2.02% | ss_cold | 33% | model, extracted core |
+| Model re-read gain against the transistors | at most 3% | 0.47% | tt | 84% | model, extracted core |
 | Nonlinearity over ±20 fC on the model, stretch | at most 1% | 0.005% | tt | 99% | model |
 | Logic and flow rows | | not measured | | | not built yet |
 

@@ -100,7 +100,9 @@ def table(values, limits, sources):
     for name, spec in limits.items():
         low, high = spec.get("min"), spec.get("max")
         found = by_row.get(name)
-        label = spec.get("about", name) + (" (stretch)" if spec.get("stretch") else "")
+        label = spec.get("about", name)
+        if spec.get("stretch") and "stretch" not in label:
+            label += " (stretch)"
         if not found:
             lines.append(f"| {label} | {limit_text(spec)} | {spec.get('unit', '')} | "
                          + " | ".join("" for _ in CORNERS) + " | not measured | |")

@@ -10,7 +10,7 @@ include mk/ctrl.mk
 include mk/reset_noise.mk
 include mk/layout.mk
 
-.PHONY: all build typ corners mc wake enc enc-sweep vcm-sweep crossings check test signoff pending layout pex model logic flow clean
+.PHONY: all build typ corners mc wake enc enc-sweep vcm-sweep datasheet plots crossings check test signoff pending layout pex model logic flow clean
 
 all: build
 
@@ -50,6 +50,19 @@ vcm-sweep: build
 	mkdir -p build/vcm_sweep
 	cp -r build/signoff/lerix.sim.reread/spec/reread build/vcm_sweep/runs
 	$(PYTHON) -m lerix.vcm build/vcm_sweep/runs --out build/vcm_sweep --vcm $(VCM_SWEEP) --jobs $(JOBS) | tee build/vcm_sweep/table.md
+
+# Datasheet: the results table from the last signoff run of lerix.toml (make check), and the
+# plots from that run's model bench, from make enc-sweep and from a wake run at tt
+datasheet:
+	$(PYTHON) -m lerix.datasheet --values build/signoff/lerix/spec/values.csv \
+		--limits signoff/lerix.limits.toml signoff/lerix.toml --sources doc/datasheet-sources.toml \
+		--datasheet doc/datasheet.md
+
+plots:
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0
+	$(PYTHON) -m lerix.plots wake build/signoff/lerix.sim.wake/spec/wake/tt --out doc/plots/wake.png
+	$(PYTHON) -m lerix.plots enc build/enc_sweep --out doc/plots/enc_strip.png
+	$(PYTHON) -m lerix.plots transfer build/signoff/lerix/spec/model --out doc/plots/reread_transfer.png
 
 # Block benches at the crossings, outside CI; the table is written to doc/notes/crossings.md
 CROSSINGS ?= stability rise reread droop startup prbias

@@ -117,7 +117,7 @@ def table(values, limits, sources):
             else:
                 cells.append("")
         share, absolute = margin(worst(worsts, low, high), low, high)
-        shown = (f"{share:.3g} {spec.get('unit', '')}".strip() if absolute else f"{share:.0%}")
+        shown = (f"{share:.3g} {spec.get('unit', '')}".strip() if absolute else f"{share:.1%}")
         if share < 0:
             shown = "missed by " + shown.lstrip("-")
         lines.append(f"| {label} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)

@@ -30,9 +30,9 @@ def test_table_from_a_run():
     values = read_values(CASES / "values.csv")
     text = table(values, read_limits([CASES / "limits.toml"]), {"gain": "extracted core"})
     lines = {line.split(" | ")[0].strip("| "): line for line in text.splitlines()[2:]}
-    assert "| 5.81 | 6.689 | 7.57 | 4% | extracted core |" in lines["Re-read gain"]
+    assert "| 5.81 | 6.689 | 7.57 | 3.8% | extracted core |" in lines["Re-read gain"]
     assert "6.69 (worst of 2)" in lines["Re-read gain over mismatch samples"]
-    assert "missed by 4%" in lines["Rise"]
+    assert "missed by 4.0%" in lines["Rise"]
     assert "| 0 |" in lines["Logic failures"]
     assert "not measured" in lines["Wake-up"]
 

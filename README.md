@@ -21,17 +21,15 @@ lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR WL[31:0
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on these cells (35 min 53 s on 8
-cores), which runs `signoff run signoff/lerix.toml` with the drawn core simulated from its own
-extraction (Magic's netlist less the MIM plate term, see below). lerix_bias, lerix_latch and
+The figures below come from a clean-clone run of `.ci/run` (39 min 54 s on 8 cores), which runs
+`signoff run` on signoff/lerix.toml and signoff/lerix_core.toml with the drawn core simulated from
+its own extraction (Magic's netlist less the MIM plate term, see below). lerix_bias, lerix_latch and
 lerix_cell are simulated from their schematics. Worst is the value nearest the limit over the row's
 corners (and mismatch samples where it has them), and the margin is its distance from the limit.
-That run ended SIGNOFF PASS on lerix_core.toml and SIGNOFF OPEN on lerix.toml, where only the
-model, logic and flow rows, which are not built yet, stand in `signoff/pending`. Every planted
-fault in the two configurations was caught. The two model rows came later, from the model bench
-at each corner, not from that CI run: the model's parameters come from block simulations at the
-corner, and its gain is within 0.47%, 0.44% and 0.05% of the transistor re-read at tt, ss_cold and
-ff_hot (doc/notes/model-bench.md).
+That run ended SIGNOFF PASS on lerix_core.toml and SIGNOFF OPEN on lerix.toml, where one row is
+unmet and stands in `signoff/pending`: the wake-up over mismatch at ss_cold. Every planted fault
+of both configurations (six and one) was caught. The datasheet, [doc/datasheet.md](doc/datasheet.md),
+gives every row at each corner.
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
@@ -46,29 +44,51 @@ ff_hot (doc/notes/model-bench.md).
 | Stored-sample droop, input-referred | at most 1000 e | 1.26 e | ff_hot | 99% | extracted core |
 | Stored-sample droop over 10 mismatch samples | at most 1000 e | 1.27 e | ff_hot | 99% | extracted core |
 | Wake-up to within 1 mV of the settled differential output | at most 2 us | 1.667 us | every corner | 17% | extracted core |
-| Wake-up over 10 mismatch samples | at most 2 us | 1.667 us | tt, every sample | 17% | extracted core |
+| Wake-up over 10 mismatch samples, tt and ss_cold | at most 2 us | 3.398 us | ss_cold, sample 1 (tt: 1.667 us in every sample) | missed, open | extracted core |
 | Analog power-down current, clock stopped | at most 2 uA | 0.041 uA | ff_hot | 98% | extracted core |
 | Preamplifier loop phase margin, every switch state | at least 60 deg | 66.17 deg | tt | 10% | extracted core |
 | Common-mode loop phase margin, every switch state | at least 45 deg | 48.33 deg | ss_cold | 7.4% | extracted core |
 | Bias reference start, after power-up and power-down | at most 1 us | 0.017 us | ss_cold | 98% | schematic bias |
+| Model re-read gain against the transistors | at most 3% | 0.47% | tt (0.44% ss_cold, 0.05% ff_hot) | 84% | model against the extracted core |
+| Nonlinearity over ±20 fC on the model, stretch | at most 1% | 0.005% | tt | 99% | model |
+| Controller bench around the model, failures | 0 | 0 | | | RTL and model, Icarus |
+| Controller reset test, unknown outputs | 0 | 0 | | | RTL, Icarus |
+| Controller route violations | 0 | 0 | | | routed netlist |
+| Controller setup slack, slow and fast, 5% derate | at least 0 ns | 8.811 ns | slow | | routed netlist |
+| Controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.134 ns | fast | | routed netlist |
 | Pseudo-resistor R.C1 (own row) | 10 to 50 us | 38.69 us | ss_cold (12.96 at ff_hot) | 23% | extracted core |
 | High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.198 fC | tt | 51% | extracted core |
 | Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.21 mV | tt | 96% | extracted core |
 | Output common mode before writing resumes, pattern (own row) | at most 5 mV | 0.43 mV | ss_cold | 91% | extracted core |
-| Model re-read gain against the transistors | at most 3% | 0.47% | tt | 84% | model, extracted core |
-| Nonlinearity over ±20 fC on the model, stretch | at most 1% | 0.005% | tt | 99% | model |
-| Logic and flow rows | | not measured | | | not built yet |
 
 signoff names every netlist "schematic" in its figure table; the core in those benches is the
-extracted one, as lerix.toml lists it with its layout. The high-range figure is 0.005 fC on the
-schematic core and 0.198 fC on the drawn one; the cause is not traced yet (on the drawn core c2p
-and c2n keep 17.5 fF each to their own output). The wake-up row was missed at ss_cold until the
-CMFB diode lost its VCASN cascode (doc/notes/wake-cm-windup.md), and the differential margin rose
-from 60.3 to 66.2 deg when the NMOS cascodes went from 100 to 50 um (doc/notes/crossing-margin.md).
-With mismatch the output common mode settles up to 24.3 mV from VCM at tt (sigma 11.8 mV), not far
-from the wake bench's 30 mV bound. At ss_cold, a corner that the mismatch row does not cover, five
-of ten samples take 2.05 to 3.40 us to wake up. Both are open in doc/notes/wake-cm-windup.md, and
-the second stands in `signoff/pending`.
+extracted one, as lerix.toml lists it with its layout. The wake-up over mismatch misses at ss_cold
+because the pipeline cells keep their power-down history into the first writes after a wake-up:
+five of ten samples take 2.05 to 3.40 us. The bus clamp that clears the cells at wake-up is not
+built yet (doc/notes/wake-cm-windup.md). The high-range figure
+is 0.005 fC on the schematic core and 0.198 fC on the drawn one; the cause is not traced yet (on the
+drawn core c2p and c2n keep 17.5 fF each to their own output). With mismatch the output common mode
+settles up to 24.3 mV from VCM at tt (sigma 11.8 mV), not far from the wake bench's 30 mV bound;
+that is not traced either.
+
+## Model and logic
+
+model/lerix_model.sv is a real-number model of the channel, driven by the controller's switch
+lines. The model bench (`make model`) takes every parameter from block simulations at the corner
+it judges (the core's write-state AC for C1, C2, the open-loop gain, R·C1 and the write settling;
+the cell alone for its capacitance and leakage; the latch and follower over +-200 mV; the core and
+bias for the output bound and the wake-up; the noise estimate for the ENC), runs the model with the
+controller in Icarus, and compares its re-read gain with a transistor re-read of the same pattern
+on the extracted core (doc/notes/model-bench.md). The planted fault pipeline_reread_uncrossed, the
+pipeline's re-read switches wired uncrossed, takes the transistor gain to -6.76 mV/fC while the
+model's blocks are untouched, and fails the row with 199.9%.
+
+The logic bench (`make logic`) runs lerix_ctrl with the model as the channel in Icarus: every LAT
+from 1 to 31, back-to-back triggers, triggers while BUSY, on invalid cells and in power-down, the
+same sample read twice, four pointer laps, high range, PD with the clock stopped, and each re-read
+level against the injected charge within the model's noise. A reset test starts every register at
+X and counts unknown output bits after reset. The planted fault ctrl_read_address (the read address
+one BX too old) fails the bench with 192 failed checks.
 
 ## Crossings
 
@@ -115,22 +135,25 @@ by `make layout` (doc/notes/core-layout.md).
 lerix_ctrl goes through the kit's stock ORFS flow on sky130hd (`make flow`, and the flow bench in
 signoff/lerix.toml). The flow repairs and times two corners, slow (ss_n40C_1v60) and fast
 (ff_n40C_1v95), with the 5% derate of flow/constraint.sdc, and flow/run_flow.py reads its
-figures from the flow's own metrics. The run below is `signoff sim signoff/lerix.toml flow`, which
-took 3 min on 2 cores. The flow rows were not part of the CI run under Results.
+figures from the flow's own metrics. It then runs the routed netlist in Icarus with the kit's cell
+models for 500 BX of writing with a trigger every 50 BX, and reports the power at the typical
+library with that activity. The figures come from the CI run under Results (about 3 min on 2
+cores).
 
 | Figure | Value |
 |---|---|
 | Router violations (flow_route, at most 0) | 0 |
-| Worst setup slack (flow_setup, at least 0) | 8.836 ns at slow |
-| Worst hold slack (flow_hold, at least 0) | 0.124 ns at fast, LAT[2] to read_address |
-| Cells, taps and fill left out | 516, of which 95 are registers |
+| Worst setup slack (flow_setup, at least 0) | 8.811 ns at slow |
+| Worst hold slack (flow_hold, at least 0) | 0.134 ns at fast, LAT[2] to read_address |
+| Cells, taps and fill left out | 539, of which 95 are registers |
 | Die and core | 130 x 130 um (16900 um2), core 11911 um2 |
-| Power, the flow's default activity | 168.6 uW at fast (113 uW at slow) |
+| Power at tt, activity of normal writing | 90.3 uW |
+| Power, the flow's default activity | 164.1 uW at fast |
 
 The setup figure is the bound that the SDC puts on RST_N and PD, a tenth of the BX from the pin
-to the synchronisers' clear pins. The synchronous paths keep at least 55.5 ns (HIRANGE to CS).
-The controller maps to more than twice the 200 cells of the plan, mostly for the 32 word-line
-registers, the 32 valid flags and their decoders.
+to the synchronisers' clear pins (doc/notes/controller-flow.md). The synchronous paths keep at
+least 55.5 ns (HIRANGE to CS). The controller maps to more than twice the 200 cells of the plan,
+mostly for the 32 word-line registers, the 32 valid flags and their decoders.
 
 ## Set-up
 
@@ -158,9 +181,11 @@ the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and m
 |---|---|
 | `make typ` | typ bench at tt |
 | `make corners` | channel, reread, rise, droop, powerdown, stability, startup and prbias at their corners |
-| `make mc` | the mismatch benches (reread and wake at tt, droop at ff_hot, 10 fixed seeds) |
+| `make mc` | the mismatch benches (reread at tt, wake at tt and ss_cold, droop at ff_hot, 10 fixed seeds) |
 | `make wake` | wake bench at every corner |
 | `make enc CD=10p` | the noise estimate at 27 and 85 C, with the strip capacitance given |
+| `make enc-sweep` | the noise estimate at 2, 5, 10, 15 and 20 pF, logs kept in build/enc_sweep for the datasheet's plot |
+| `make vcm-sweep` | the reread bench at each corner, rerun with VCM from 0.45 to 0.75 V (build/vcm_sweep/table.md) |
 | `make reset-noise` | the recorded run of 20 seeded transient-noise resets (doc/notes/reset-noise.md); not part of CI |
 | `make layout` | build/gds/lerix_core.gds from layout/lerix_core.tcl (Magic, about 5 s), and the LVS schematic |
 | `make pex` | the core's own extraction, build/pex/lerix_core.spice: Magic's netlist less the MIM plate term (about 6 s) |
@@ -169,6 +194,8 @@ the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and m
 | `make model` | the model bench at every corner: block simulations give the model's parameters, the model re-reads in Icarus, and a transistor re-read is compared (about 3 min a corner, three ngspice runs at a time) |
 | `make logic` | the controller with the channel model, and its reset test, in Icarus |
 | `make flow` | the controller through the ORFS flow in build/flow (about 3 min on 2 cores), and its figures |
+| `make datasheet` | the results table of doc/datasheet.md from the last `signoff run` of lerix.toml |
+| `make plots` | the datasheet's plots, from that run's model bench, from `make enc-sweep` and from a wake run at tt |
 
 ## Repository
 
@@ -176,11 +203,12 @@ the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and m
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: lerix_ota, lerix_feedback, lerix_core, lerix_cell, lerix_pipeline, lerix_latch, lerix_bias, lerix_channel |
 | `rtl/` | lerix_ctrl.sv, the controller |
+| `model/` | lerix_model.sv, the real-number model of the channel |
 | `flow/` | the controller's ORFS configuration, SDC and per-corner report hook, and run_flow.py |
 | `benches/` | plain ngspice decks and their shared parts in `benches/lib/`, the d_cosim wrapper, the model's re-read testbench, and the Python benches (enc, model, channel post-processing) |
 | `layout/` | lerix_core.tcl, the Magic script that draws the core, and picture.py for its PNG |
 | `lerix/` | Python measurement and noise code, and mimfix.py, the core's own extraction |
 | `signoff/` | lerix.toml, lerix_core.toml (the drawn core), the locked limits, and the pending list |
 | `crossings/` | the configuration that runs the block benches at the crossings, outside CI |
-| `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, the controller testbench in `tests/logic/` |
-| `doc/` | design_review.rst and the design notes in `doc/notes/` |
+| `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, the controller testbenches in `tests/logic/` |
+| `doc/` | datasheet.md with its plots in `doc/plots/`, design_review.rst, and the design notes in `doc/notes/` |

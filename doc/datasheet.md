@@ -1,0 +1,262 @@
+# Lerix datasheet
+
+Lerix is a one-channel readout macro for silicon-strip trackers on SKY130, built from 1.8 V
+devices. A fully differential charge preamplifier writes its output level into a 32-cell
+differential capacitor pipeline at every 10.4 MHz bunch crossing (BX, 96.15 ns). On a trigger the
+chosen cell is connected back to the preamplifier's own inputs, so the same amplifier re-reads
+its sample with a gain of Cs/C1^2 and an operating point that cancels by construction. A latch
+takes the re-read step by correlated double sampling, and a PMOS follower on each side drives it
+out. A controller on sky130_fd_sc_hd sequences the switches, and the macro powers down between
+beam periods.
+
+```
+              +-------------------------------- Lerix ---------------------------------+
+ strip -> INP |--+                +- OUTP -IS- BUSP -+- 32 cells (2 x 0.7 pF, 2 TG)       |
+ dummy -> INN |--+  preamplifier  +- OUTN -IS- BUSN -+                                    |
+              |  | OTA, CMFB      |  BUSP -SR-> INN   BUSN -SR-> INP    (crossed re-read) |
+              |  | C1, C2, PR, RS |  OUTN -LS- CL -> Ch, follower -> AOUTP                |
+              |  | soft reset     |  OUTP -LS- CL -> Ch, follower -> AOUTN (crossed latch)|
+              |  bias: constant-gm reference, start-up, power-down gate                  |
+              |  controller: CLK TRIG LAT HIRANGE PD RST_N -> switches, VALID MISS BUSY    |
+              +---------------------------------------------------------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| INP | analog in | strip input (10 pF strip with 50 ohm in the benches) |
+| INN | analog in | input of the matched dummy capacitance |
+| AOUTP, AOUTN | analog out | held re-read level, differential; each drives 1 pF |
+| VCM | analog in | common-mode reference of the outputs, 0.6 V (range below) |
+| CLK | digital in | BX clock, 96.15 ns |
+| RST_N | digital in | asynchronous reset, low active; clears the write pointer |
+| PD | digital in | power-down, high active; works with the clock stopped |
+| TRIG | digital in | trigger, sampled on the rising CLK edge |
+| LAT[4:0] | digital in | latency in BX, 1 to 31 |
+| HIRANGE | digital in | high range: C2 in parallel with C1 while writing |
+| VALID | digital out | high once the held level is a new re-read, until the next re-read starts |
+| MISS | digital out | one-BX pulse for a trigger that starts no re-read; none while RST_N is low and in the two BX after it rises, and with the clock stopped it keeps its last value |
+| BUSY | digital out | high during a re-read, power-down and wake-up |
+| VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
+| VDDD, VSSD | supply | switch drivers and controller, same range |
+
+The digital pins switch between VSSD and VDDD. Positive charge into INP gives a positive
+AOUTP - AOUTN step.
+
+## Operation
+
+**Write.** In every BX exactly one word line is high and its cell follows the preamplifier
+output. The cell driver opens the old cell before the new one closes, so each word line is high
+for at least 85 ns. A cell keeps the preamplifier level, so a hit raises every later sample until
+the pseudo-resistor decays it (R·C1 between 10 and 50 us). The write pointer counts every BX,
+modulo 32.
+
+**Trigger.** TRIG is sampled on the rising CLK edge. The chosen cell is the one written LAT BX
+before the trigger BX. If that cell was not written in a whole BX (dead time, wake-up, power-down)
+or has already been read, or if BUSY is high, MISS pulses for one BX and nothing else happens.
+Otherwise the re-read takes 12 BX (1.15 us of dead time):
+
+| BX | Action |
+|---|---|
+| 1 | writing stops (IS and the pseudo-resistor path open); RS, SR, LS and LR close |
+| 2 | RS opens |
+| 3 | LR opens: the latch holds its baseline |
+| 4 | the chosen cell connects to the inputs, and its charge moves onto C1 |
+| 6 | LS opens: the re-read step is held on Ch; VALID rises |
+| 7 | the cell and SR open, RS closes |
+| 8 | RS opens, the soft reset closes |
+| 12 | the soft reset opens, writing resumes, BUSY falls |
+
+VALID rises 6 BX after the trigger edge, and the held level stays on AOUTP - AOUTN until the next
+accepted trigger. The step is measured against the latch's own baseline, so the pedestal is the
+empty-sample step (a few mV, untrimmed).
+
+**High range.** With HIRANGE high, C2 is in parallel with C1 while writing and is taken out for the
+re-read, so the gain falls to Cs/(C1 (C1 + C2)), about half. C2 returns under the hard reset of
+BX 7, so a large high-range hit leaves no trace in later samples.
+
+**Power-down and wake-up.** PD high turns the bias off, holds the outputs at VCM, closes the
+reset across C1 and marks every cell invalid. After PD falls the controller waits 10 BX, runs the
+soft reset of BX 8 to 12, and resumes writing; the differential output is within 1 mV of its
+settled level within 2 us at every corner, though not yet in every mismatch sample at ss_cold
+(see the open items under Results).
+
+## Results
+
+Each line gives the worst figure at each corner, over its mismatch samples where the row has them,
+and the margin of the worst one to its limit. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-30 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The figures come from the
+clean-clone CI run named below the table, which runs `signoff run` on signoff/lerix.toml and
+signoff/lerix_core.toml.
+
+<!-- results table: written by python -m lerix.datasheet -->
+| Row | Limit | Unit | ss_cold | tt | ff_hot | Margin | Netlist |
+|---|---|---|---|---|---|---|---|
+| Whole circuit: 4 fC written and re-read, differential output step | at least 22.4, at most 31.6 | mV |  | 25.24 |  | 12.7% | extracted core |
+| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 | fC | 0.1203 | 0.08714 | 0.06069 | 69.9% | extracted core |
+| Active power, all transistor supplies | at most 1.5 | mW |  | 1.376 |  | 8.3% | extracted core |
+| ENC with a 10 pF strip, estimate from the extracted OTA | at most 2000 | e |  | 1580 (worst of 2) |  | 21.0% | extracted core |
+| ENC with a 10 pF strip, stretch | at most 1500 | e |  | 1580 (worst of 2) |  | missed by 5.3% | extracted core |
+| Preamplifier 10 to 90% rise for 4 fC | at most 50 | ns | 42.73 | 35.89 | 33.23 | 14.5% | extracted core |
+| Re-read gain, differential, C1 only in re-read | at least 5.6, at most 7.9 | mV/fC | 5.81 | 6.689 | 7.57 | 3.8% | extracted core |
+| Re-read gain over mismatch samples | at least 5.6, at most 7.9 | mV/fC |  | 6.769 (worst of 10) |  | 14.3% | extracted core |
+| Stored-sample droop over 3.1 us after 20 fC, other cells at full scale, input-referred | at most 1000 | e |  |  | 1.259 | 99.9% | extracted core |
+| Stored-sample droop over mismatch samples | at most 1000 | e |  |  | 1.27 (worst of 10) | 99.9% | extracted core |
+| Wake-up from power-down to within 1 mV of the settled differential output | at most 2 | us | 1.667 | 1.667 | 1.667 | 16.6% | extracted core |
+| Wake-up over mismatch samples, whatever the pipeline cells held before power-down | at most 2 | us | 3.398 (worst of 10) | 1.667 (worst of 10) |  | missed by 69.9% | extracted core |
+| Analog power-down current, clock stopped | at most 2 | uA |  |  | 0.0411 | 97.9% | extracted core |
+| Preamplifier differential loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 60 | deg | 66.7 | 66.17 | 66.58 | 10.3% | extracted core |
+| Common-mode loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 45 | deg | 48.33 | 54.45 | 59.97 | 7.4% | extracted core |
+| Bias reference reaches half its design current after power-up and after power-down | at most 1 | us | 0.0174 | 0.0103 | 0.00714 | 98.3% | schematic bias |
+| Model re-read gain against the transistors | at most 3 | % | 0.4423 | 0.4728 | 0.05363 | 84.2% | model against the extracted core |
+| Nonlinearity over +-20 fC on the model, share of full scale (stretch) | at most 1 | % | 0.0005167 | 0.004604 | 0.0007921 | 99.5% | model |
+| Controller self-checking bench around the model, failures | at most 0 |  |  | 0 |  | 0 | RTL and model, Icarus |
+| Controller reset test in Icarus, unknown outputs | at most 0 |  |  | 0 |  | 0 | RTL, Icarus |
+| Controller routed on sky130_fd_sc_hd, router violations | at most 0 |  |  | 0 |  | 0 | routed netlist |
+| Controller worst setup slack at slow and fast corners, 5% derate | at least 0 | ns |  | 8.811 |  | 8.81 ns | routed netlist |
+| Controller worst hold slack at slow and fast corners, 5% derate | at least 0 | ns |  | 0.1344 |  | 0.134 ns | routed netlist |
+| High range: an empty sample re-read after a 20 fC re-read, input-referred | at most 0.4 | fC |  | 0.198 |  | 50.5% | extracted core |
+| Pseudo-resistor time constant R.C1, small signal, each side | at least 10, at most 50 | us | 38.69 | 22.29 | 12.96 | 22.6% | extracted core |
+| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after a re-read | at most 5 | mV |  | 0.2082 (worst of 2) |  | 95.8% | extracted core |
+| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after each re-read of the pattern | at most 5 | mV | 0.4304 (worst of 6) | 0.2082 (worst of 6) | 0.07424 (worst of 6) | 91.4% | extracted core |
+<!-- end of results table -->
+
+The run is a clean-clone `.ci/run` (39 min 54 s on 8 cores), which runs `signoff run` on both
+configurations. Its verdict was SIGNOFF OPEN on lerix.toml, where only the wake-up over mismatch at
+ss_cold is unmet, and SIGNOFF PASS on lerix_core.toml, where the drawn core alone rises in
+41.67 ns at ss_cold (32.28 ns at ff_hot) with the write-state load. Every planted fault of both
+configurations was caught. signoff marks these transistor rows "schematic"; the core in them is
+the extracted one. The netlist column names what each row simulates: lerix_bias, lerix_latch and
+lerix_cell are from their schematics, and the model rows compare the model with a transistor
+re-read on the extracted core.
+
+Open items:
+
+- The wake-up over mismatch misses at ss_cold: five of ten samples take 2.05 to 3.40 us. The
+  pipeline cells keep their power-down history into the first writes after a wake-up, and the bus
+  clamp that clears them is not built yet. Every tt sample wakes in 1.667 us.
+- The ENC stretch row (1500 e) is missed at 85 C (1580 e); the binding 2000 e row is met.
+
+## Re-read transfer and the model
+
+![Re-read transfer](plots/reread_transfer.png)
+
+The real-number model (model/lerix_model.sv) carries the write gain Q/C1 with the OTA's finite
+gain, the pseudo-resistor decay, each cell's capacitance and leakage, the re-read transfer, the
+latch divider and follower as a cubic over the swing, the output bound, the write noise as the
+ENC estimate drawn from a seeded generator, and the bias settling time after PD falls. Every
+parameter comes from block simulations that the model bench runs at the corner it judges, and
+the model's gain is compared with a transistor re-read of the same pattern in the same run. The
+curves above are the model's; the dots are the transistor re-reads of 4 fC. The model's
+nonlinearity over +-20 fC comes from the latch and follower curve and the output bound, the only
+large-signal terms it takes from the transistors; the preamplifier's own gain is taken as
+constant over the swing.
+
+| Parameter | Block simulation | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| C1 (fF) | write-state AC, charge gain at the BX rate | 348.2 | 304.0 | 264.0 |
+| C2 (fF) | the same with CS closed, less C1 | 363.1 | 319.8 | 279.8 |
+| Input node (pF) | the same, current balance at INN | 10.28 | 10.29 | 10.36 |
+| OTA open-loop gain | the same, output over input at 100 Hz | 9988 | 7131 | 2817 |
+| R·C1 of the pseudo-resistor (us) | low corner of the write charge gain | 26.5 | 16.9 | 10.5 |
+| Write settling (ns) | high corner of the write charge gain | 20.5 | 16.3 | 14.8 |
+| Output bound (mV, differential) | core with 1 pF a side, charge ramps | 1095 | 568 | 351 |
+| Cell capacitance (fF a side) | lerix_cell, AC with the word line closed | 803.4 | 702.6 | 609.6 |
+| Cell leakage (fA, differential) | lerix_cell, 20 fC level over 3.1 us | 116.6 | 131.5 | 153.4 |
+| Latch and follower, linear term | lerix_latch, eleven steps over +-200 mV | -0.9028 | -0.9021 | -0.9018 |
+| Latch and follower, cubic term (1/V^2) | the same | -0.0012 | -0.0109 | 0.0014 |
+| ENC (e) | the noise estimate at the corner's temperature | 1327 | 1427 | 1542 |
+| Bias settling after PD falls (us) | core and bias, last line within 10% | 1.68 | 0.82 | 0.52 |
+| Model gain (mV/fC) | the model in Icarus with the controller | 5.836 | 6.721 | 7.574 |
+| Transistor gain (mV/fC) | the whole channel, reread pattern | 5.810 | 6.689 | 7.570 |
+| Gain error (%, limit 3) | | 0.44 | 0.47 | 0.05 |
+
+The figures come from the model bench in the clean-clone CI run named under the results table.
+The pseudo-resistor's R·C1 here is the write transfer's low corner; the project's prbias row
+measures it small-signal on the replica (22.3 us at tt). The output bound is taken with the
+pseudo-resistor path open and a lumped load; why it spreads so much over the corners was not
+traced, and it lies far beyond the +-20 fC range (about +-70 mV written, +-175 mV re-read). The
+gain run takes the ENC as zero; the logic bench runs the model with its noise on.
+
+## Noise
+
+![ENC against strip capacitance](plots/enc_strip.png)
+
+The ENC is an estimate from .noise of the channel in fixed write, re-read and soft-reset states
+(ngspice has no periodic noise analysis), weighted by the way the pipeline samples each state. It
+grows by about 53 e per pF of strip at 27 C. The points come from `make enc-sweep` (2, 5, 10, 15
+and 20 pF, tt, extracted core). A 20 pF strip misses the 2000 e limit at 85 C (2109 e).
+
+## Wake-up
+
+![Wake-up at tt](plots/wake.png)
+
+The plot is the wake bench at tt on the extracted core (`signoff sim signoff/lerix.toml wake
+--corner tt --samples 0`, rerun with its waves kept by `python3 -m lerix.plots wake`). PD falls at
+0.3 us. The bench injects an imbalance of 3 pC and -1.5 pC into the strip and dummy during the
+wake-up hold, and the core pulls both back while RS is closed. Writing resumes at the first of the
+common-mode spikes, near 1.85 us. The bench's figure, 1.667 us from the release, is the latest of
+the bias, the common mode and the differential output settling at the cells' sampling instants.
+The spikes of about 130 mV at every later clock edge come with the word-line switching; each
+falls back within about 50 ns, and the common mode still moves by several mV at the sampling
+instant. The first pass through the pipeline
+after a wake-up also carries whatever the cells held in power-down (see the open items above).
+
+## Common-mode voltage range
+
+VCM sets the output common mode and, through the pseudo-resistors, the inputs'. The reread bench
+was rerun with VCM from 0.45 to 0.75 V at each corner (`make vcm-sweep`, extracted core). The
+re-read gain stays within its row (5.6 to 7.9 mV/fC) from 0.50 to 0.70 V at every corner. At 0.45 V
+the gain falls to 3.75 mV/fC at ff_hot, and at 0.75 V to 5.56 mV/fC at ss_cold; which device runs
+out of room first at each end was not traced.
+
+| VCM (V) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| 0.45 | 5.816 | 6.464 | 3.747 |
+| 0.50 | 5.827 | 6.635 | 6.315 |
+| 0.55 | 5.824 | 6.673 | 7.295 |
+| 0.60 | 5.810 | 6.689 | 7.570 |
+| 0.65 | 5.793 | 6.713 | 7.672 |
+| 0.70 | 5.772 | 6.735 | 7.730 |
+| 0.75 | 5.563 | 6.755 | 7.769 |
+
+Re-read gain in mV/fC. The datasheet's figures are all taken at VCM = 0.6 V.
+
+## Power
+
+| Part | Power at tt | Run |
+|---|---|---|
+| Channel: bias, preamplifier, pipeline and latch drivers, followers (VDDA and VDDD) | 1.376 mW | typ bench, extracted core |
+| Controller, 539 cells of sky130_fd_sc_hd | 0.090 mW | flow bench: the routed netlist, activity from 500 BX of writing with a trigger every 50 BX |
+| Total | 1.466 mW | |
+
+The specification's power row counts the transistor supplies of the channel, 1.376 mW against
+1.5 mW. The controller's share comes from the routed netlist at the typical library with the
+switching activity of a gate-level run; the flow's default activity would give 145 uW. In
+power-down, with the clock stopped, the analog supplies draw 0.041 uA at ff_hot (powerdown bench).
+
+## Area
+
+Only the core is drawn so far. The other blocks are estimates from their devices and a spacing
+allowance, and the controller's figure is the die of its ORFS run.
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| Core: OTA, CMFB, C1, C2, pseudo-resistors, resets | 48716 | drawn, 180.6 x 269.7 um (signoff's lerix_core.area_um2) |
+| Pipeline: 32 cells, bus, write and re-read switches | about 43000 | estimate: 448 MIM units of 6.92 um at a 9.5 um pitch, with the switches and drivers |
+| Latch and followers | about 4000 | estimate: CL, CB and Ch of both sides as MIM units, switches and followers |
+| Bias | about 1500 | estimate |
+| Controller | 16900 | ORFS die of 130 x 130 um (core 11911 um2), flow bench |
+| Total | about 114000 | |
+
+## Layout of the core
+
+![lerix_core](lerix_core.png)
+
+The core (the OTA with its CMFB, C1, C2, the pseudo-resistors, the reset switches and the
+power-down hold) is drawn by layout/lerix_core.tcl from the kit's Magic generators: the input pair
+as a common-centroid array with dummies inside a guard ring, the CMFB pairs likewise, and C1 and C2
+as interleaved MIM units with dummy units. It passes the kit's DRC and netgen LVS, and every
+transistor row simulates the core from its own extraction (Magic's capacitance-only netlist less
+the MIM plate term that the device model already holds).

@@ -100,7 +100,6 @@ logic:
 # The model against the transistors at every corner
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j $(JOBS)
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # The controller through the ORFS sky130hd flow in build/flow, about 3 min on 2 cores
 flow:

@@ -46,14 +46,12 @@ module lerix_model #(
   real c2_level = 0.0;                      // level that C2 kept when switched out
   real baseline = 0.0;                      // level when LR opened
   real held = 0.0;                          // latch output step
-  real ready_time = 0.0;
 
   // Per-cell state; a testbench may give each cell its own capacitance and leakage
   real cell_level[32];
   real cell_time[32];
   real cell_capacitance[32];
   real cell_leakage[32];
-  logic cell_settled[32];
 
   // Previous switch state, for edges
   logic pd_was = 1'b1, is_was = 1'b0, sr_was = 1'b0, cs_was = 1'b0, rs_was = 1'b1;
@@ -66,7 +64,6 @@ module lerix_model #(
       cell_time[k] = 0.0;
       cell_capacitance[k] = C_CELL;
       cell_leakage[k] = I_LEAK;
-      cell_settled[k] = 1'b0;
     end
     AOUT = 0.0;
     READY = 1'b0;
@@ -122,7 +119,6 @@ module lerix_model #(
   task automatic store(input int k, input real time_now);
     cell_level[k] = level - unsettled(time_now) + write_step(ENC * ELECTRON * gaussian());
     cell_time[k] = time_now;
-    cell_settled[k] = READY;
   endtask
 
   function automatic real cell_now(input int k, input real time_now);
@@ -187,7 +183,6 @@ module lerix_model #(
         level = bounded(level + reread_step(cell_now(k, time_now), cell_capacitance[k]));
         cell_level[k] = 0.0;
         cell_time[k] = time_now;
-        cell_settled[k] = 1'b0;
       end
 
     follow();
@@ -206,7 +201,6 @@ module lerix_model #(
 
   initial forever begin
     @(negedge PD);
-    ready_time = now() + T_WAKE;
     fork
       #(T_WAKE * 1e9) READY = 1'b1;
       @(posedge PD);

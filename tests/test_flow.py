@@ -203,13 +203,33 @@ def test_activity_run_that_is_off_fails(old, new, message):
         activity_run(activity_log().replace(old, new), 500)
 
 
+# A VCD header and three timestamps, typed by hand: 4807600 - 100 steps of 10 ps
+VCD = """$timescale
+	10ps
+$end
+$scope module tb_lerix_ctrl_activity $end
+$scope module dut $end
+$var wire 1 ! CLK $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#100
+$dumpvars
+0!
+$end
+#480850
+1!
+#4807600
+0!
+"""
+
+
 def test_vcd_span():
-    vcd = read_report(CASES / "flow_activity.vcd")
-    assert vcd_span_ns(vcd) == pytest.approx(48075.0)
+    assert vcd_span_ns(VCD) == pytest.approx(48075.0)
 
 
 def test_garbled_vcd_fails():
-    vcd = read_report(CASES / "flow_activity.vcd")
+    vcd = VCD
     with pytest.raises(FlowError, match="timescale"):
         vcd_span_ns(vcd.replace("10ps", "10 lightyears"))
     with pytest.raises(FlowError, match="enddefinitions"):

@@ -81,7 +81,7 @@ bias for the output bound and the wake-up; the noise estimate for the ENC), runs
 controller in Icarus, and compares its re-read gain with a transistor re-read of the same pattern
 on the extracted core (doc/notes/model-bench.md). The planted fault pipeline_reread_uncrossed, the
 pipeline's re-read switches wired uncrossed, takes the transistor gain to -6.76 mV/fC while the
-model's blocks are untouched, and fails the row with 199.9%.
+model's blocks are untouched, and fails the row with 199.2 to 200.4% at the three corners in the CI run.
 
 The logic bench (`make logic`) runs lerix_ctrl with the model as the channel in Icarus: every LAT
 from 1 to 31, back-to-back triggers, triggers while BUSY, on invalid cells and in power-down, the

@@ -233,7 +233,8 @@ Re-read gain in mV/fC. The datasheet's figures are all taken at VCM = 0.6 V.
 
 The specification's power row counts the transistor supplies of the channel, 1.376 mW against
 1.5 mW. The controller's share comes from the routed netlist at the typical library with the
-switching activity of a gate-level run; the flow's default activity would give 145 uW. In
+switching activity of a gate-level run; the flow's own report, with OpenROAD's default activity,
+gives 164 uW at its fast corner. In
 power-down, with the clock stopped, the analog supplies draw 0.041 uA at ff_hot (powerdown bench).
 
 ## Area

@@ -15,8 +15,8 @@ corner and the hold slack 0.134 ns at the fast one (LAT[2] to read_address), wit
 violation (`signoff sim signoff/lerix.toml flow`). That max-delay bound is what sets the setup
 figure; the synchronous paths keep at least 55.5 ns.
 
-**Power.** The flow's own report uses OpenROAD's default switching activity, which gives 145 uW at
-tt for a controller that mostly moves a one-hot word line once a BX. The flow bench therefore
+**Power.** The flow's own report uses OpenROAD's default switching activity, which gives 164 uW at
+the fast corner (flow bench) for a controller that mostly moves a one-hot word line once a BX. The flow bench therefore
 also runs the routed netlist in Icarus with the kit's cell models for 500 BX of normal writing
 (a trigger every 50 BX) and reads that activity back: 90.3 uW at tt, 42.4 uW of it in the
 registers' clock pins and 32.5 uW in the clock tree. Annotating from an RTL run instead reached

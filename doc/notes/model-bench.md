@@ -118,3 +118,16 @@ corner the model stays above the transistors at every corner, by 0.47, 0.44 and 
 
 The logic bench (tests/logic/tb_lerix_channel.sv) keeps the default TAU_WRITE = 0, where the model
 writes every step in full as before.
+
+## A flipped re-read gave no figure
+
+**Seen.** With the planted fault pipeline_reread_uncrossed applied to a copy, the model bench at tt
+exited with an error instead of printing a gain error: the transistor re-read gave -6.76 mV/fC and
+the gain error refused any transistor gain that was not positive. signoff counts a bench that
+exits with an error as a crash, not as a caught fault.
+
+**Fix.** The gain error is taken against the magnitude of the transistor gain, so a re-read of the
+wrong sign is a live disagreement (200% for an exact flip); only a zero or missing gain gives no
+figure. The same patched copy then printed 199.93% (`signoff sim signoff/lerix.toml model
+--corner tt --samples 0`), and in the clean-clone CI run the fault gave 199.2 to 200.36% at the three
+corners.

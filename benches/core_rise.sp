@@ -26,7 +26,7 @@ Xsn inn farn lerix_strip
 * Core, bias and the write-state load, wired as in lerix_channel
 Xbias pd vbp vbn vcasp vcasn ipr vlr vdda 0 vddd 0 lerix_bias
 Xcore inp inn outp outn outp outn vcm pd is cs rs soft vbp vbn vcasp vcasn ipr vdda 0 vddd 0 lerix_core
-Xpipe outp outn inp inn busp busn is sr wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddd 0 0 lerix_pipeline
+Xpipe outp outn inp inn busp busn vcm is sr 0 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddd 0 0 lerix_pipeline
 Xlatch outp outn ls lr vlr aoutp aoutn vbp vdda 0 vddd 0 lerix_latch
 Cwvbp vbp vdda 100f
 Cwvbn vbn 0 100f

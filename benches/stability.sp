@@ -35,7 +35,7 @@ Vzp outp oap dc 0 ac 0
 Vzn outn oan dc 0 ac 0
 Izp 0 oap dc 0 ac 0
 Izn 0 oan dc 0 ac 0
-Xpipe outp outn inp inn busp busn is sr wlz wlz wlz wlz wlz wl5 wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz vddd 0 0 lerix_pipeline
+Xpipe outp outn inp inn busp busn vcm is sr 0 wlz wlz wlz wlz wlz wl5 wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz wlz vddd 0 0 lerix_pipeline
 Xlatch outp outn ls lr vlr aoutp aoutn vbp vdda 0 vddd 0 lerix_latch
 Cwvbp vbp vdda 100f
 Cwvbn vbn 0 100f

@@ -60,6 +60,43 @@ let wake_to = t_wake - 1e-9
 let read_from = t_read - bx + 2e-9
 let read_to = t_read - 1e-9
 
+* Output common mode at each write edge, against its level 3 ns before the edge
+let t_stop = -1
+meas tran t_stop when v(is)=$&half fall=1
+let cm_step = -1
+let k = 1
+while k < 48
+  let te = t0 + k*bx
+  let is_write = 0
+  if te > t_wake - 5e-9
+    if te < t_stop - 5e-9
+      let is_write = 1
+    end
+  end
+  if te > t_read - 5e-9
+    if te < 4.65e-06 - bx
+      let is_write = 1
+    end
+  end
+  if is_write > 0
+    let t_before = te - 3e-9
+    let t_end = te + bx - 3e-9
+    let cm_before = 0
+    let cm_max = 1
+    let cm_min = -1
+    meas tran cm_before find cm at=$&t_before
+    meas tran cm_max max cm from=$&te to=$&t_end
+    meas tran cm_min min cm from=$&te to=$&t_end
+    if abs(cm_max - cm_before) > cm_step
+      let cm_step = abs(cm_max - cm_before)
+    end
+    if abs(cm_min - cm_before) > cm_step
+      let cm_step = abs(cm_min - cm_before)
+    end
+  end
+  let k = k + 1
+end
+
 if t_valid < 4.1e-06
   echo "reread_mv = $&reread_mv"
 end
@@ -73,6 +110,10 @@ if reread_mv > 10
       echo "cm_pp_mv = $&cm_pp_mv"
       let cm_pp_mv = cm_read*1e3
       echo "cm_pp_mv = $&cm_pp_mv"
+      if t_stop > t_wake
+        let cm_step_mv = cm_step*1e3
+        echo "cm_step_mv = $&cm_step_mv"
+      end
     end
   end
 end

@@ -1,11 +1,14 @@
 Lerix wake: release of the power-down pin, with an imbalance injected in the wake-up hold
 * PD is high from the start, so the power-down hold defines the operating point, and falls at
-* 301 ns. 4 ns later, with RS still closed, 3 pC into the strip and -1.5 pC into the dummy push
-* the inputs, and the outputs tied to them by RS, apart in difference and in common mode. The
-* figure is the latest of the bias at 90%, the output common mode within 5 mV of its final level
-* and the differential output within 1 mV of its final level, from the release. Outputs are
-* sampled where a cell would sample them, 3 ns before each clock edge. No figure is printed
-* unless the core pulled both imbalances back and its final common mode is within 30 mV of VCM.
+* 301 ns. The cells start with their plates apart (lib/channel_bench.sp) until the bus clamp
+* clears them. 4 ns after the release, with RS still closed and IS open, 3 pC into the strip and
+* -1.5 pC into the dummy push the inputs, and the outputs tied to them by RS, apart in difference
+* and in common mode. The figure is the latest of the bias at 90%, the output common mode within
+* 5 mV of its final level and the differential output within 1 mV of its final level, from the
+* release. Outputs are sampled where a cell would sample them, 3 ns before each clock edge, up to
+* BX 45, so the first writes of 28 cells after the wake-up fall inside the window. No figure is
+* printed unless the core pulled both imbalances back and its final common mode is within 30 mV
+* of VCM.
 
 .include $ROOT/benches/lib/channel.sp
 .param bx=96.15n t0=48.075n

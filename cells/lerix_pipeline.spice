@@ -1,6 +1,6 @@
 * Lerix pipeline: 32 cells on a differential bus, write and re-read switches
 
-.subckt lerix_pipeline OUTP OUTN INP INN BUSP BUSN IS SR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 VDDD VSSD VSSA
+.subckt lerix_pipeline OUTP OUTN INP INN BUSP BUSN VCM IS SR CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 VDDD VSSD VSSA
 
 * Cells
 Xc0 BUSP BUSN WL0 VDDD VSSD VSSA lerix_cell
@@ -50,6 +50,15 @@ XMrpp BUSP srb INN VDDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 p
 XMrnn BUSN srg INP VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMrnp BUSN srb INP VDDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
+* Bus clamp to VCM
+* Closed with every word line in power-down and in the wake-up hold, so every cell starts writing
+* at VCM on both plates whatever it held. 0.75 kOhm at ss_cold on 32 cells and the bus (26 pF a
+* side) clears a rail-to-rail plate to 1 mV in under 200 ns.
+XMcpn BUSP clg VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMcpp BUSP clb VCM VDDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMcnn BUSN clg VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMcnp BUSN clb VCM VDDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.6 ps=6.6
+
 * Drivers
 XMi1p isb IS VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi1n isb IS VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
@@ -59,6 +68,10 @@ XMr1p srb SR VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XMr1n srb SR VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMr2p srg srb VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr2n srg srb VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMc1p clb CLAMP VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1n clb CLAMP VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMc2p clg clb VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc2n clg clb VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * Wire estimates, bus along 32 cells
 Cwbp BUSP VSSA 120f

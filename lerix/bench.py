@@ -8,7 +8,7 @@ from pathlib import Path
 
 # Levels above the listed cells, in the order a deck includes them
 UPPER = ["cells/lerix_core.spice", "cells/lerix_pipeline.spice", "cells/lerix_channel.spice"]
-CONTROLS = ["is", "sr", "cs", "rs", "soft", "ls", "lr"] + [f"wl{n}" for n in range(32)]
+CONTROLS = ["is", "sr", "cs", "rs", "soft", "ls", "lr", "clamp"] + [f"wl{n}" for n in range(32)]
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|warning from checkvalid|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"singular matrix|unable to (open|find)|could not find|unknown subckt|iteration limit reached|"

@@ -23,7 +23,7 @@ $(CTRL_COSIM_LIB): $(CTRL_WRAPPER) $(CTRL_RTL)
 		$(abspath $(CTRL_WRAPPER) $(CTRL_RTL))
 	test "$$(grep -h VL_DATA $(CTRL_COSIM_DIR)/_obj_dir/inputs.h \
 		$(CTRL_COSIM_DIR)/_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ')" \
-		= "din,9,0) dout,9,0) wl,31,0) "
+		= "din,9,0) dout,10,0) wl,31,0) "
 	mv $(CTRL_COSIM_DIR)/.so $@
 
 logic-tb:

@@ -31,6 +31,7 @@ module lerix_model #(
     input  logic        SOFT,
     input  logic        LS,
     input  logic        LR,
+    input  logic        CLAMP,
     input  logic [31:0] WL,
     output real         AOUT,               // AOUTP - AOUTN step against the latch baseline, V
     output logic        READY               // biases settled since PD last fell
@@ -153,7 +154,7 @@ module lerix_model #(
   // Switch events
   // The controller moves several lines on one clock edge. The model waits 1 ps so that it sees
   // them all together, and lets a cell store the level it held before the edge.
-  always @(PD or IS or SR or CS or RS or SOFT or LS or LR or WL) begin
+  always @(PD or IS or SR or CS or RS or SOFT or LS or LR or CLAMP or WL) begin
     #0.001;
     update();
   end
@@ -167,6 +168,13 @@ module lerix_model #(
       if (is_was && wl_was[k] && !(IS && WL[k])) store(k, time_now);
 
     if (PD) level = 0.0;
+
+    // The bus clamp holds every connected cell at VCM on both plates
+    for (int k = 0; k < 32; k++)
+      if (CLAMP && WL[k]) begin
+        cell_level[k] = 0.0;
+        cell_time[k] = time_now;
+      end
 
     // C2 leaves with its own charge and comes back sharing it
     if (cs_was && !CS) c2_level = level;

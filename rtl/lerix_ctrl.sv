@@ -2,8 +2,8 @@
 // write, the pointer steps through the 32 cells every BX and the selected word line stores the
 // preamplifier level, while a valid flag marks each cell that holds a whole write. An accepted
 // trigger runs the 12-BX re-read of the cell written LAT BX earlier. Power-down or reset holds
-// the core in hard reset until a synchronised release, then waits NWAKE BX and runs the same
-// soft-reset steps that end a re-read.
+// the core in hard reset and clamps every cell to VCM until a synchronised release, then waits
+// NWAKE BX and runs the same soft-reset steps that end a re-read.
 
 module lerix_ctrl #(
     parameter int NWAKE = 10
@@ -21,6 +21,7 @@ module lerix_ctrl #(
     output logic        SOFT,
     output logic        LS,
     output logic        LR,
+    output logic        CLAMP,
     output logic [31:0] WL,
     output logic        VALID,
     output logic        MISS,
@@ -137,6 +138,8 @@ module lerix_ctrl #(
     if (read_phase && next_step == STEP_BITS'(6)) next_valid = 1'b1;
   end
 
+  // Every word line is closed with the bus clamp until the first edge after the release, and the
+  // clamp opens NWAKE BX later, so no cell can leave the clamp before its word line has opened.
   always_ff @(posedge CLK or negedge awake) begin
     if (!awake) begin
       mode         <= WAKE;
@@ -149,7 +152,8 @@ module lerix_ctrl #(
       SOFT         <= 1'b0;
       LS           <= 1'b0;
       LR           <= 1'b1;
-      WL           <= '0;
+      CLAMP        <= 1'b1;
+      WL           <= '1;
       writing      <= 1'b0;
       VALID        <= 1'b0;
       BUSY         <= 1'b1;
@@ -165,6 +169,7 @@ module lerix_ctrl #(
       SOFT    <= read_phase && next_step >= STEP_BITS'(8);
       LS      <= read_phase && next_step <= STEP_BITS'(5);
       LR      <= next_mode == WAKE || (read_phase && next_step <= STEP_BITS'(2));
+      CLAMP   <= next_mode == WAKE;
       WL      <= ({32{write_next}} & next_cell) | ({32{read_lines}} & read_cell);
       writing <= write_next;
       VALID   <= next_valid;

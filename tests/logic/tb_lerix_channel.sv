@@ -27,7 +27,7 @@ module tb_lerix_channel;
   logic CLK = 1'b0;
   logic RST_N = 1'b0, PD = 1'b1, TRIG = 1'b0, HIRANGE = 1'b0;
   logic [4:0] LAT = 5'd1;
-  logic IS, SR, CS, RS, SOFT, LS, LR, VALID, MISS, BUSY;
+  logic IS, SR, CS, RS, SOFT, LS, LR, CLAMP, VALID, MISS, BUSY;
   logic [31:0] WL;
   real AOUT;
   logic READY;

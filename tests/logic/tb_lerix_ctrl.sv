@@ -10,12 +10,12 @@ module tb_lerix_ctrl;
   logic CLK = 1'b0;
   logic RST_N, PD, TRIG, HIRANGE;
   logic [4:0] LAT;
-  logic IS, SR, CS, RS, SOFT, LS, LR, VALID, MISS, BUSY;
+  logic IS, SR, CS, RS, SOFT, LS, LR, CLAMP, VALID, MISS, BUSY;
   logic [31:0] WL;
 
   lerix_ctrl #(.NWAKE(NWAKE)) dut (.*);
 
-  wire [41:0] outputs = {IS, SR, CS, RS, SOFT, LS, LR, VALID, MISS, BUSY, WL};
+  wire [42:0] outputs = {IS, SR, CS, RS, SOFT, LS, LR, CLAMP, VALID, MISS, BUSY, WL};
 
   // Clock
   // The clock stops low, so a stopped clock never leaves a pending edge.
@@ -133,14 +133,23 @@ module tb_lerix_ctrl;
     if (m_state == S_READ && m_bx == 7) m_cell_valid[m_ra] = 1'b0;
   endfunction
 
-  function automatic logic [41:0] model_outputs();
-    bit is_on, sr_on, c2_out, rs_on, soft_on, ls_on, lr_on, busy;
+  // Every word line stays closed with the clamp until the first edge after the release, which is
+  // the edge after the model enters S_WAKE
+  function automatic logic [42:0] model_outputs();
+    bit is_on, sr_on, c2_out, rs_on, soft_on, ls_on, lr_on, clamp_on, busy;
     logic [31:0] lines;
 
-    {is_on, sr_on, c2_out, rs_on, soft_on, ls_on, lr_on, busy} = '0;
+    {is_on, sr_on, c2_out, rs_on, soft_on, ls_on, lr_on, clamp_on, busy} = '0;
     lines = '0;
     case (m_state)
-      S_SLEEP, S_WAKE: {rs_on, lr_on, busy} = 3'b111;
+      S_SLEEP: begin
+        {rs_on, lr_on, clamp_on, busy} = 4'b1111;
+        lines = '1;
+      end
+      S_WAKE: begin
+        {rs_on, lr_on, clamp_on, busy} = 4'b1111;
+        if (m_bx == 1) lines = '1;
+      end
       S_WRITE: begin
         is_on = 1'b1;
         lines[m_wp] = 1'b1;
@@ -158,8 +167,8 @@ module tb_lerix_ctrl;
       end
       default: ;
     endcase
-    return {is_on, sr_on, HIRANGE & ~c2_out, rs_on, soft_on, ls_on, lr_on, m_valid_out, m_miss,
-            busy, lines};
+    return {is_on, sr_on, HIRANGE & ~c2_out, rs_on, soft_on, ls_on, lr_on, clamp_on, m_valid_out,
+            m_miss, busy, lines};
   endfunction
 
   always @(RST_N or PD) begin
@@ -190,7 +199,7 @@ module tb_lerix_ctrl;
   endfunction
 
   function automatic void compare(input string where);
-    logic [41:0] expected;
+    logic [42:0] expected;
 
     expected = model_outputs();
     if ($isunknown(outputs)) begin
@@ -253,24 +262,36 @@ module tb_lerix_ctrl;
   endtask
 
   // The release is counted from the falling edge where it happens, so the first rising edge
-  // is edge 1. Two edges go to the synchroniser, then NWAKE BX with RS and LR closed.
+  // is edge 1. Two edges go to the synchroniser, then NWAKE BX with RS and LR closed. The word
+  // lines, closed on the clamped bus, open at edge 3 and the clamp NWAKE BX later.
   task automatic check_wakeup(input string name);
-    int soft_edge, is_edge, write_edge, edge_index;
-    bit closed;
+    int soft_edge, is_edge, write_edge, open_edge, release_edge, edge_index;
+    bit closed, clamped;
 
     soft_edge = -1;
     is_edge = -1;
     write_edge = -1;
+    open_edge = -1;
+    release_edge = -1;
     closed = 1'b1;
+    clamped = 1'b1;
     for (edge_index = 1; edge_index <= NWAKE + 10; edge_index++) begin
       @(posedge CLK);
       #30;
       if (soft_edge < 0 && SOFT) soft_edge = edge_index;
       if (soft_edge < 0 && !(RS && LR)) closed = 1'b0;
       if (is_edge < 0 && IS) is_edge = edge_index;
-      if (write_edge < 0 && WL != 0) write_edge = edge_index;
+      if (open_edge < 0 && WL == 0) open_edge = edge_index;
+      if (open_edge < 0 && WL !== '1) clamped = 1'b0;
+      if (open_edge < 0 && !CLAMP) clamped = 1'b0;
+      if (release_edge < 0 && !CLAMP) release_edge = edge_index;
+      if (write_edge < 0 && IS && WL != 0) write_edge = edge_index;
     end
     pass_fail(closed, $sformatf("%s: RS or LR opened before SOFT", name));
+    pass_fail(clamped, $sformatf("%s: a word line or the clamp opened before edge 3", name));
+    pass_fail(open_edge == 3, $sformatf("%s: word lines open at edge %0d", name, open_edge));
+    pass_fail(release_edge == NWAKE + 2,
+              $sformatf("%s: clamp opens at edge %0d", name, release_edge));
     pass_fail(soft_edge == NWAKE + 2, $sformatf("%s: SOFT at edge %0d", name, soft_edge));
     pass_fail(is_edge == NWAKE + 6, $sformatf("%s: IS at edge %0d", name, is_edge));
     pass_fail(write_edge == NWAKE + 7, $sformatf("%s: first WL at edge %0d", name, write_edge));
@@ -279,7 +300,8 @@ module tb_lerix_ctrl;
 
   task automatic check_power_down(input string name);
     pass_fail(!$isunknown(outputs), $sformatf("%s: unknown output %b", name, outputs));
-    pass_fail({IS, SR, RS, SOFT, LS, LR, VALID, MISS, BUSY, WL} === {9'b001001001, 32'b0}
+    pass_fail({IS, SR, RS, SOFT, LS, LR, CLAMP, VALID, MISS, BUSY, WL}
+              === {10'b0010011001, 32'hffffffff}
               && CS === HIRANGE,
               $sformatf("%s: outputs %b", name, outputs));
   endtask

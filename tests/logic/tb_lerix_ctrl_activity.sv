@@ -11,7 +11,7 @@ module tb_lerix_ctrl_activity;
   logic CLK = 1'b0;
   logic RST_N, PD, TRIG, HIRANGE;
   logic [4:0] LAT;
-  logic IS, SR, CS, RS, SOFT, LS, LR, VALID, MISS, BUSY;
+  logic IS, SR, CS, RS, SOFT, LS, LR, CLAMP, VALID, MISS, BUSY;
   logic [31:0] WL;
 
   // The default NWAKE only, so the same bench runs on the RTL and on the routed netlist

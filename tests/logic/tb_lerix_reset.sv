@@ -12,12 +12,12 @@ module tb_lerix_reset;
   logic CLK = 1'b0;
   logic RST_N, PD, TRIG, HIRANGE;
   logic [4:0] LAT;
-  logic IS, SR, CS, RS, SOFT, LS, LR, VALID, MISS, BUSY;
+  logic IS, SR, CS, RS, SOFT, LS, LR, CLAMP, VALID, MISS, BUSY;
   logic [31:0] WL;
 
   lerix_ctrl #(.NWAKE(NWAKE)) dut (.*);
 
-  wire [41:0] outputs = {IS, SR, CS, RS, SOFT, LS, LR, VALID, MISS, BUSY, WL};
+  wire [42:0] outputs = {IS, SR, CS, RS, SOFT, LS, LR, CLAMP, VALID, MISS, BUSY, WL};
 
   // Clock, stopped low
   bit clock_on = 1'b0;
@@ -61,7 +61,8 @@ module tb_lerix_reset;
               && dut.awake === 'x && dut.write_pointer === 'x && dut.mode === 'x
               && dut.step === 'x && dut.read_address === 'x && dut.cell_valid === 'x
               && dut.IS === 'x && dut.SR === 'x && dut.c2_out === 'x && dut.RS === 'x
-              && dut.SOFT === 'x && dut.LS === 'x && dut.LR === 'x && dut.WL === 'x
+              && dut.SOFT === 'x && dut.LS === 'x && dut.LR === 'x && dut.CLAMP === 'x
+              && dut.WL === 'x
               && dut.writing === 'x && dut.VALID === 'x && dut.MISS === 'x && dut.BUSY === 'x;
     if (!unknown) begin
       $display("FAIL start: every lerix_ctrl register expected unknown, got a known bit");

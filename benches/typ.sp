@@ -60,25 +60,34 @@ let wake_to = t_wake - 1e-9
 let read_from = t_read - bx + 2e-9
 let read_to = t_read - 1e-9
 
-* Output common mode at each write edge, against its level 3 ns before the edge
+* Output common mode at each write edge, where a word line moves with IS closed, against its level
+* 3 ns before the edge. The edge where IS closes and SOFT opens carries no cell, and its figure is
+* printed on its own.
 let t_stop = -1
 meas tran t_stop when v(is)=$&half fall=1
 let cm_step = -1
+let cm_resume = -1
 let k = 1
 while k < 48
   let te = t0 + k*bx
-  let is_write = 0
-  if te > t_wake - 5e-9
+  let kind = 0
+  if te > t_wake + bx/2
     if te < t_stop - 5e-9
-      let is_write = 1
+      let kind = 1
     end
   end
-  if te > t_read - 5e-9
+  if te > t_read + bx/2
     if te < 4.65e-06 - bx
-      let is_write = 1
+      let kind = 1
     end
   end
-  if is_write > 0
+  if abs(te - t_wake) < 5e-9
+    let kind = 2
+  end
+  if abs(te - t_read) < 5e-9
+    let kind = 2
+  end
+  if kind > 0
     let t_before = te - 3e-9
     let t_end = te + bx - 3e-9
     let cm_before = 0
@@ -87,11 +96,18 @@ while k < 48
     meas tran cm_before find cm at=$&t_before
     meas tran cm_max max cm from=$&te to=$&t_end
     meas tran cm_min min cm from=$&te to=$&t_end
-    if abs(cm_max - cm_before) > cm_step
-      let cm_step = abs(cm_max - cm_before)
+    let move = abs(cm_max - cm_before)
+    if abs(cm_min - cm_before) > move
+      let move = abs(cm_min - cm_before)
     end
-    if abs(cm_min - cm_before) > cm_step
-      let cm_step = abs(cm_min - cm_before)
+    if kind eq 1
+      if move > cm_step
+        let cm_step = move
+      end
+    else
+      if move > cm_resume
+        let cm_resume = move
+      end
     end
   end
   let k = k + 1
@@ -110,9 +126,11 @@ if reread_mv > 10
       echo "cm_pp_mv = $&cm_pp_mv"
       let cm_pp_mv = cm_read*1e3
       echo "cm_pp_mv = $&cm_pp_mv"
-      if t_stop > t_wake
+      if t_stop > t_wake + 10*bx
         let cm_step_mv = cm_step*1e3
+        let cm_resume_mv = cm_resume*1e3
         echo "cm_step_mv = $&cm_step_mv"
+        echo "cm_resume_mv = $&cm_resume_mv"
       end
     end
   end

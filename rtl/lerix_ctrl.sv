@@ -138,8 +138,10 @@ module lerix_ctrl #(
     if (read_phase && next_step == STEP_BITS'(6)) next_valid = 1'b1;
   end
 
-  // Every word line is closed with the bus clamp until the first edge after the release, and the
-  // clamp opens NWAKE BX later, so no cell can leave the clamp before its word line has opened.
+  // Every word line is closed with the bus clamp until the first edge after the release. The
+  // clamp then holds the bus alone through the wake-up and each soft reset, and opens as IS
+  // closes, so the first write finds the bus at VCM and not where the re-read or the clamp's
+  // own release left it.
   always_ff @(posedge CLK or negedge awake) begin
     if (!awake) begin
       mode         <= WAKE;
@@ -169,7 +171,7 @@ module lerix_ctrl #(
       SOFT    <= read_phase && next_step >= STEP_BITS'(8);
       LS      <= read_phase && next_step <= STEP_BITS'(5);
       LR      <= next_mode == WAKE || (read_phase && next_step <= STEP_BITS'(2));
-      CLAMP   <= next_mode == WAKE;
+      CLAMP   <= next_mode == WAKE || (read_phase && next_step >= STEP_BITS'(8));
       WL      <= ({32{write_next}} & next_cell) | ({32{read_lines}} & read_cell);
       writing <= write_next;
       VALID   <= next_valid;

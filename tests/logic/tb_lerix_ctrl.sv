@@ -163,6 +163,7 @@ module tb_lerix_ctrl;
         ls_on = m_bx <= 5;
         lr_on = m_bx <= 2;
         soft_on = m_bx >= 8 && m_bx <= 11;
+        clamp_on = soft_on;
         if (m_bx >= 4 && m_bx <= 6) lines[m_ra] = 1'b1;
       end
       default: ;
@@ -263,7 +264,7 @@ module tb_lerix_ctrl;
 
   // The release is counted from the falling edge where it happens, so the first rising edge
   // is edge 1. Two edges go to the synchroniser, then NWAKE BX with RS and LR closed. The word
-  // lines, closed on the clamped bus, open at edge 3 and the clamp NWAKE BX later.
+  // lines, closed on the clamped bus, open at edge 3, and the clamp opens as IS closes.
   task automatic check_wakeup(input string name);
     int soft_edge, is_edge, write_edge, open_edge, release_edge, edge_index;
     bit closed, clamped;
@@ -290,7 +291,7 @@ module tb_lerix_ctrl;
     pass_fail(closed, $sformatf("%s: RS or LR opened before SOFT", name));
     pass_fail(clamped, $sformatf("%s: a word line or the clamp opened before edge 3", name));
     pass_fail(open_edge == 3, $sformatf("%s: word lines open at edge %0d", name, open_edge));
-    pass_fail(release_edge == NWAKE + 2,
+    pass_fail(release_edge == NWAKE + 6,
               $sformatf("%s: clamp opens at edge %0d", name, release_edge));
     pass_fail(soft_edge == NWAKE + 2, $sformatf("%s: SOFT at edge %0d", name, soft_edge));
     pass_fail(is_edge == NWAKE + 6, $sformatf("%s: IS at edge %0d", name, is_edge));

@@ -35,7 +35,8 @@ Xhit2 farp lerix_hit q=-40f t0={t0+32*bx+3n}
 set num_threads=1
 tran 0.5n 6.3u
 let vc = v(xch.xpipe.xc29.sp) - v(xch.xpipe.xc29.sn)
-meas tran t_w when v(wl29)=0.9 fall=1
+* Every word line is closed on the clamped bus in power-down, so the write is its second fall
+meas tran t_w when v(wl29)=0.9 fall=2
 meas tran v_start find vc at=3.1279e-06
 meas tran v_end find vc at=6.2279e-06
 let v0_mv = v_start*1e3

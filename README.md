@@ -10,13 +10,13 @@ sequences the switches, and the macro powers down between beam periods.
 
 ```
 strip 10p+50R -> INP -+              +- OUTP -IS- BUSP -+- 32 x lerix_cell (2 Cs to VSSA, 2 TG)
-dummy 10p+50R -> INN -+  lerix_core  +- OUTN -IS- BUSN -+
+dummy 10p+50R -> INN -+  lerix_core  +- OUTN -IS- BUSN -+  BUSP, BUSN -CLAMP- VCM
                       | OTA + CMFB   |  BUSP -SR-> INN   BUSN -SR-> INP          (crossed re-read)
                       | C1 C2 PR RS  |  OUTN -LS- CL -> LP (Ch, LR to VLR) -> follower -> AOUTP
                       | SOFT         |  OUTP -LS- CL -> LN (Ch, LR to VLR) -> follower -> AOUTN
                                         LS also hangs CB on OUTP and OUTN      (crossed latch)
 lerix_bias: constant-gm beta multiplier, start-up, PD gate -> every bias line
-lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR WL[31:0] VALID MISS BUSY
+lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR CLAMP WL[31:0] VALID MISS BUSY
 ```
 
 ## Results

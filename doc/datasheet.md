@@ -65,8 +65,8 @@ Otherwise the re-read takes 12 BX (1.15 us of dead time):
 | 4 | the chosen cell connects to the inputs, and its charge moves onto C1 |
 | 6 | LS opens: the re-read step is held on Ch; VALID rises |
 | 7 | the cell and SR open, RS closes |
-| 8 | RS opens, the soft reset closes |
-| 12 | the soft reset opens, writing resumes, BUSY falls |
+| 8 | RS opens, the soft reset and the bus clamp close |
+| 12 | the soft reset and the bus clamp open, writing resumes, BUSY falls |
 
 VALID rises 6 BX after the trigger edge, and the held level stays on AOUTP - AOUTN until the next
 accepted trigger. The step is measured against the latch's own baseline, so the pedestal is the
@@ -77,10 +77,11 @@ re-read, so the gain falls to Cs/(C1 (C1 + C2)), about half. C2 returns under th
 BX 7, so a large high-range hit leaves no trace in later samples.
 
 **Power-down and wake-up.** PD high turns the bias off, holds the outputs at VCM, closes the
-reset across C1 and marks every cell invalid. After PD falls the controller waits 10 BX, runs the
-soft reset of BX 8 to 12, and resumes writing; the differential output is within 1 mV of its
-settled level within 2 us at every corner, though not yet in every mismatch sample at ss_cold
-(see the open items under Results).
+reset across C1 and marks every cell invalid. Every word line closes with a clamp from each bus to
+VCM, so when writing starts every cell holds VCM on both plates, whatever a long power-down left
+on it. After PD falls the controller opens the word lines, waits 10 BX, runs the soft reset of
+BX 8 to 12 and resumes writing, and the clamp opens as writing resumes. The differential output is
+within 1 mV of its settled level within 2 us at every corner and in every mismatch sample.
 
 ## Results
 

@@ -75,7 +75,7 @@ input common mode through the common-mode loop's finite gain (doc/notes/cm-offse
 
 | Corner | Nominal | Mismatch samples | Final common mode less VCM |
 |---|---|---|---|
-| tt | | | |
+| tt | 1.090 us | 1.090 to 1.379 us | -14.6 to +25.4 mV (sigma 11.8 mV) |
 | ss_cold | 1.379 us | 1.186 to 1.956 us | -11.8 to +28.2 mV (sigma 11.6 mV) |
 
 The slowest sample at ss_cold (sample 4) is set by a slow differential drift: 1.66 mV at BX 18,

@@ -160,6 +160,11 @@ set order {IS CS RS SOFT PD isg isb csg csb rsg rsb rsm sfg sfb pdg pdb cmx slow
   OUTN c2n OTAN dn fn pn rfn rsn ct2a ct2b VSSD VCASN VBN}
 set mirror {INP INN OUTP OUTN OTAP OTAN dp dn fp fn pp pn rfp rfn rsp rsn ct1a ct2a ct1b ct2b prp prn
   prp1 prn1 prp2 prn2 prp3 prn3 c2p c2n}
+# A driver's two outputs switch in opposite directions, so a track that crosses both of them
+# over the same length takes no net charge from an edge. The pseudo-resistors' inner nodes hold
+# what they get for microseconds and leak it into the inputs, so the drivers in their channel
+# run as pairs too.
+set complement {isg isb csg csb}
 set shields {VDDA VSSA}
 # c2p and c2n keep an empty track to either side: in high range they sit at the inputs
 set spaced {c2p c2n}
@@ -421,8 +426,8 @@ foreach n $feed {
   set xf [expr {$xf + (1 + $pad)*$exitpitch}]
 }
 
-# Tracks; the two nets of a pair run equally far in each channel
-foreach {a b} $mirror {
+# Tracks; the two nets of a pair, or of a driver, run equally far in each channel
+foreach {a b} [concat $mirror $complement] {
   foreach ch $chans {
     set tracks [lindex $ch 0]
     if {[dict exists $tracks $a] && [dict exists $tracks $b]} {

@@ -289,3 +289,65 @@ and power-down rules.
      - MISS has its own register, reset only with the write pointer (doc/notes/miss-in-power-down.md).
      - ``logic.failures`` and ``tests/logic/tb_lerix_ctrl.sv`` (triggers in power-down and in the
        two BX after it).
+
+Review of the drawn core
+------------------------
+
+The landed design, with its core drawn and extracted, was reviewed by rerunning the CI on a clean
+clone, the typ bench at tt with the bus, the switch controls and one cell's plates saved, and the
+wake bench with the cells' plates started at the rails. A reading of the bus-clamp fix by hand
+calculation followed (F15 to F19). Figures come from ``signoff sim`` runs on the extracted core
+unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F12
+     - The pipeline cells float in power-down and the benches started them at ngspice's operating
+       point (0.90 V). In the typ run at tt every first write after power-down moved the output
+       common mode by up to 128.2 mV. With the plates started at the rails the wake figure was
+       4.07 us at tt, and at ss_cold five of ten mismatch samples missed 2 us.
+     - blocking
+     - A clamp from each bus to VCM in the pipeline, closed with every word line while PD is high
+       or the controller is not yet awake, with IS open. The word lines open at the first edge
+       after the release, and the clamp holds the bus alone through the wake-up and each soft
+       reset and opens as IS closes (doc/notes/pipeline-wake-clamp.md). Write edges now move the
+       common mode by 5.1 mV at tt.
+     - ``wake`` and ``wake_mismatch`` at tt and ss_cold with the cells started apart; the
+       project's row ``cm_write_step`` (typ, at most 10 mV); ``tests/logic/tb_lerix_ctrl.sv``
+       (clamp and word lines in power-down and at the release).
+   * - F15
+     - Holding the cells through the outputs' power-down hold would let them go two to three BX
+       before the controller leaves power-down, while the outputs wind up.
+     - blocking
+     - IS stays open in power-down, and the pipeline's own clamp holds the cells until the
+       controller has opened their word lines.
+     - as F12.
+   * - F16
+     - Through the 23 to 39 kOhm hold switches, 26 pF a side at ss_cold would take about 6 us to
+       come within 3 mV of VCM, against 300 ns of power-down in the benches.
+     - blocking
+     - The clamp is 0.71 kOhm at ss_cold (0.35 kOhm at ff_hot), so a plate at a rail is within
+       1 mV in under 0.2 us. Power-down current and droop hold (0.041 uA and 1.26 e at ff_hot).
+     - ``wake`` with 300 ns of power-down; ``powerdown`` and ``droop`` at ff_hot.
+   * - F17
+     - The wake bench injected its imbalance while the cells still hung on the outputs, so it
+       spread over about 35 pF a side.
+     - major
+     - IS is open until the soft reset ends, so the imbalance stays on the core: the outputs swing
+       380 mV apart and 239 mV up in common mode at tt.
+     - ``wake.vd_swing_mv`` and ``wake.cm_swing_mv``, printed in every run.
+   * - F18
+     - Cells started at the rails alternately mix to 0.9 V on both buses with no difference, so
+       such a bench passes a clamp that never closes.
+     - major
+     - The channel bench starts every P plate low and every N plate high (0.05 to 0.825 V and
+       0.975 to 1.75 V), so unclamped cells keep 0.9 V of difference.
+     - The planted fault ``pipeline_clamp_off`` must fail ``wake`` (4.07 us at tt on a patched
+       copy).

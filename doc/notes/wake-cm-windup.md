@@ -69,5 +69,6 @@ At ss_cold, which the wake_mismatch row does not cover, five of ten samples on t
 --samples 10`, extracted core). With the 100 um NMOS cascodes two samples missed (3.40 and
 3.21 us). In the two slowest samples, plotted from the earlier cells, the differential output at
 the end of each BX moves by up to 2 mV from one cell to the next once writing resumes, as each cell
-is first written after power-down, so it does not stay within 1 mV of its final level. This is not
-traced further and stands in signoff/pending.
+is first written after power-down, so it does not stay within 1 mV of its final level. The cells
+kept their power-down history into those writes. The pipeline's bus clamp now clears them before
+writing starts, and every sample at ss_cold meets 2 us (doc/notes/pipeline-wake-clamp.md).

@@ -9,48 +9,54 @@ array set dev {
   Xota.XMinn    {pfet_01v8_lvt  1000  0.5  100 {dp INN tail tail}}
   Xota.XMcin    {pfet_01v8_lvt  800   1    80  {fn VSSA dn VDDA}}
   Xota.XMcip    {pfet_01v8_lvt  800   1    80  {fp VSSA dp VDDA}}
-  Xota.XMfn     {nfet_01v8_lvt  48    0.5  12  {fn cmfb rfn VSSA}}
-  Xota.XMsn     {nfet_01v8_lvt  80    0.5  20  {fn slow rsn VSSA}}
-  Xota.XMfp     {nfet_01v8_lvt  48    0.5  12  {fp cmfb rfp VSSA}}
-  Xota.XMsp     {nfet_01v8_lvt  80    0.5  20  {fp slow rsp VSSA}}
+  Xota.XMfn     {nfet_01v8_lvt  32    0.5  8   {fn cmfb rfn VSSA}}
+  Xota.XMsn     {nfet_01v8_lvt  96    0.5  24  {fn slow rsn VSSA}}
+  Xota.XMfp     {nfet_01v8_lvt  32    0.5  8   {fp cmfb rfp VSSA}}
+  Xota.XMsp     {nfet_01v8_lvt  96    0.5  24  {fp slow rsp VSSA}}
   Xota.XMncn    {nfet_01v8      50    2    25  {OTAN VCASN fn VSSA}}
   Xota.XMncp    {nfet_01v8      50    2    25  {OTAP VCASN fp VSSA}}
   Xota.XMpcn    {pfet_01v8      32    1    4   {OTAN VCASP pn VDDA}}
   Xota.XMpcp    {pfet_01v8      32    1    4   {OTAP VCASP pp VDDA}}
   Xota.XMpln    {pfet_01v8      16    1    4   {pn VBP VDDA VDDA}}
   Xota.XMplp    {pfet_01v8      16    1    4   {pp VBP VDDA VDDA}}
-  Xota.XMct1a   {pfet_01v8      4     1    1   {ct1a VBP VDDA VDDA}}
-  Xota.XMct1b   {pfet_01v8      4     1    1   {ct1b VBP VDDA VDDA}}
-  Xota.XMct2a   {pfet_01v8      4     1    1   {ct2a VBP VDDA VDDA}}
-  Xota.XMct2b   {pfet_01v8      4     1    1   {ct2b VBP VDDA VDDA}}
-  Xota.XMca1    {pfet_01v8_lvt  40    0.5  4   {cmx OUTP ct1a VDDA}}
-  Xota.XMca2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct1b VDDA}}
-  Xota.XMcb1    {pfet_01v8_lvt  40    0.5  4   {cmx OUTN ct2a VDDA}}
-  Xota.XMcb2    {pfet_01v8_lvt  40    0.5  4   {cmfb VCM ct2b VDDA}}
-  Xota.XMcd     {nfet_01v8_lvt  7.5   0.5  2   {cmfb cmfb rd VSSA}}
-  Xota.XMcx     {nfet_01v8_lvt  8     0.5  2   {cmx cmx rx VSSA}}
+  Xota.XMct1a   {pfet_01v8      8     1    2   {ct1a VBP VDDA VDDA}}
+  Xota.XMct1b   {pfet_01v8      8     1    2   {ct1b VBP VDDA VDDA}}
+  Xota.XMct2a   {pfet_01v8      8     1    2   {ct2a VBP VDDA VDDA}}
+  Xota.XMct2b   {pfet_01v8      8     1    2   {ct2b VBP VDDA VDDA}}
+  Xota.XMca1    {pfet_01v8_lvt  80    0.5  8   {cmx OUTP ct1a VDDA}}
+  Xota.XMca2    {pfet_01v8_lvt  80    0.5  8   {cmfb VCM ct1b VDDA}}
+  Xota.XMcb1    {pfet_01v8_lvt  80    0.5  8   {cmx OUTN ct2a VDDA}}
+  Xota.XMcb2    {pfet_01v8_lvt  80    0.5  8   {cmfb VCM ct2b VDDA}}
+  Xota.XMcd     {nfet_01v8_lvt  15    0.5  4   {cmfb cmfb rd VSSA}}
+  Xota.XMcx     {nfet_01v8_lvt  16    0.5  4   {cmx cmx rx VSSA}}
   Xota.XRfn1    {res_high_po_1p41  1.41  9.64  {rfn VSSA VSSA}}
   Xota.XRfn2    {res_high_po_1p41  1.41  9.64  {rfn VSSA VSSA}}
-  Xota.XRfn3    {res_high_po_1p41  1.41  9.64  {rfn VSSA VSSA}}
   Xota.XRsn1    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
   Xota.XRsn2    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
   Xota.XRsn3    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
   Xota.XRsn4    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
   Xota.XRsn5    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
+  Xota.XRsn6    {res_high_po_1p41  1.41  9.64  {rsn VSSA VSSA}}
   Xota.XRfp1    {res_high_po_1p41  1.41  9.64  {rfp VSSA VSSA}}
   Xota.XRfp2    {res_high_po_1p41  1.41  9.64  {rfp VSSA VSSA}}
-  Xota.XRfp3    {res_high_po_1p41  1.41  9.64  {rfp VSSA VSSA}}
   Xota.XRsp1    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
   Xota.XRsp2    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
   Xota.XRsp3    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
   Xota.XRsp4    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
   Xota.XRsp5    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
+  Xota.XRsp6    {res_high_po_1p41  1.41  9.64  {rsp VSSA VSSA}}
   Xota.XRd1     {res_high_po_1p41  1.41  9.64  {rd rd1 VSSA}}
   Xota.XRd2     {res_high_po_1p41  1.41  9.64  {rd1 VSSA VSSA}}
+  Xota.XRd3     {res_high_po_1p41  1.41  9.64  {rd rd1 VSSA}}
+  Xota.XRd4     {res_high_po_1p41  1.41  9.64  {rd1 VSSA VSSA}}
   Xota.XRx1     {res_high_po_1p41  1.41  9.64  {rx rx1 VSSA}}
   Xota.XRx2     {res_high_po_1p41  1.41  9.64  {rx1 VSSA VSSA}}
-  Xota.XRdg1    {res_high_po_0p35  0.35  40    {ct1a ct1b VSSA}}
-  Xota.XRdg2    {res_high_po_0p35  0.35  40    {ct2a ct2b VSSA}}
+  Xota.XRx3     {res_high_po_1p41  1.41  9.64  {rx rx1 VSSA}}
+  Xota.XRx4     {res_high_po_1p41  1.41  9.64  {rx1 VSSA VSSA}}
+  Xota.XRdg1    {res_high_po_0p35  0.35  10    {ct1a ct1b VSSA}}
+  Xota.XRdg2    {res_high_po_0p35  0.35  10    {ct2a ct2b VSSA}}
+  Xota.XRdg3    {res_high_po_0p35  0.35  10    {ct1a ct1b VSSA}}
+  Xota.XRdg4    {res_high_po_0p35  0.35  10    {ct2a ct2b VSSA}}
   Xota.XRlag    {res_high_po_0p35  0.35  600   {cmfb slow VSSA}}
   Xfb.XC1p1     {cap_mim_m3_1  6.92 6.92 {INN OUTP}}
   Xfb.XC1p2     {cap_mim_m3_1  6.92 6.92 {INN OUTP}}
@@ -129,9 +135,10 @@ set rows {
     Xfb.XMc2nn Xfb.XMpxn Xfb.XMpsn Xfb.XMprn1 Xfb.XMprn2 Xfb.XMprn3 Xfb.XMprn4 Xfb.XMc2pp Xfb.XMc2np}
   {Xfb.XMrpn Xfb.XMrpp Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMhp Xfb.XMhn Xfb.XMhr Xfb.XMhs
     Xfb.XMprr/4 Xfb.XMprr/4}
-  {Xota.XRfn1 Xota.XRfn2 Xota.XRfn3 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5
-    Xota.XRsp5 Xota.XRsp4 Xota.XRsp3 Xota.XRsp2 Xota.XRsp1 Xota.XRfp3 Xota.XRfp2 Xota.XRfp1
-    Xota.XRd1 Xota.XRd2 Xota.XRx1 Xota.XRx2 Xota.XRdg1 Xota.XRdg2 Xota.XRlag}
+  {Xota.XRfn1 Xota.XRfn2 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5 Xota.XRsn6
+    Xota.XRsp6 Xota.XRsp5 Xota.XRsp4 Xota.XRsp3 Xota.XRsp2 Xota.XRsp1 Xota.XRfp2 Xota.XRfp1
+    Xota.XRd1 Xota.XRd2 Xota.XRd3 Xota.XRd4 Xota.XRx1 Xota.XRx2 Xota.XRx3 Xota.XRx4
+    Xota.XRdg1 Xota.XRdg3 Xota.XRdg4 Xota.XRdg2 Xota.XRlag}
   {Xota.XMfn Xota.XMsn Xota.XMsp Xota.XMfp Xota.XMcd Xota.XMcx}
   {Xota.XMncn Xota.XMncp}
   {Xota.XMpln Xota.XMpcn Xota.XMtail/2 Xota.XMtail/2 Xota.XMpcp Xota.XMplp

@@ -59,10 +59,9 @@ in every BX; no ringing was seen.
 final cells, in the clean-clone CI run, its final level over the ten tt samples ran from -24.3 to
 +13.3 mV (sigma 11.8 mV). The wake bench gives a figure only within 30 mV. On the cells with the
 cascoded diode it ran from -26.1 to +3.8 mV, and with the uncascoded diode but 100 um NMOS
-cascodes from -29.5 to +7.7 mV (`signoff sim signoff/lerix.toml wake --corner tt`). This is not
-traced yet. A likely cause is the CMFB pairs' source degeneration, which divides their
-transconductance by about 3, so that the offsets of the diode and the sinks reach the output common
-mode about three times larger.
+cascodes from -29.5 to +7.7 mV (`signoff sim signoff/lerix.toml wake --corner tt`). The spread
+was traced to the CMFB diode and the VCM-side CMFB tails and narrowed in
+doc/notes/cm-offset-mismatch.md.
 
 At ss_cold, which the wake_mismatch row does not cover, five of ten samples on the final cells miss
 2 us: 3.40, 3.21, 2.34, 2.05 and 2.05 us (`signoff sim signoff/lerix.toml wake --corner ss_cold

@@ -322,6 +322,26 @@ unless they say otherwise.
      - ``wake`` and ``wake_mismatch`` at tt and ss_cold with the cells started apart; the
        project's row ``cm_write_step`` (typ, at most 10 mV); ``tests/logic/tb_lerix_ctrl.sv``
        (clamp and word lines in power-down and at the release).
+   * - F13
+     - The high-range residue was 0.198 fC on the drawn core against 0.005 fC on the schematic,
+       with the cause not traced.
+     - major
+     - The CS driver's csg track stopped in the middle of the C2-switch and pseudo-resistor row
+       while csb ran on, so the N string's inner nodes crossed csb alone and took about 0.24 fC
+       at each CS edge, which leaked into INP over microseconds. Both tracks of each driver now
+       run equally far (doc/notes/hirange-residue.md), 0.013 fC at tt. A smaller effect of about
+       0.1 fC remains, not traced.
+     - ``hirange_memory`` on the extracted core.
+   * - F14
+     - Under mismatch the output common mode settled 24.3 mV below to 13.3 mV above VCM at tt
+       (sigma 11.8 mV), against the wake bench's 30 mV window.
+     - major
+     - Traced to the CMFB diode and the VCM-side tails, whose offsets reached the output about 3.5
+       times larger through the degenerated pairs. The CMFB runs at twice the current with
+       5.5 kOhm between the split tails, and a quarter of each sink is fast, so the light-load
+       crossing stays where it was (doc/notes/cm-offset-mismatch.md). Sigma is 5.3 mV at ss_cold.
+     - The project's row ``wake_cm_spread`` (sigma of the wake bench's final common mode over ten
+       samples at tt and ss_cold, at most 7.5 mV); ``stability_cm`` at every corner.
    * - F15
      - Holding the cells through the outputs' power-down hold would let them go two to three BX
        before the controller leaves power-down, while the outputs wind up.
@@ -351,3 +371,11 @@ unless they say otherwise.
        0.975 to 1.75 V), so unclamped cells keep 0.9 V of difference.
      - The planted fault ``pipeline_clamp_off`` must fail ``wake`` (4.07 us at tt on a patched
        copy).
+   * - F19
+     - Cells cleared to exactly VCM still step the output common mode at each first write, by up
+       to the output's own offset from VCM.
+     - minor
+     - F14 narrows that offset. Clearing to the output's settled level instead was not taken. At
+       tt every write edge moves the common mode by 5.1 mV, back within 0.1 mV by the end of the
+       BX.
+     - The project's rows ``cm_write_step`` and ``wake_cm_spread``.

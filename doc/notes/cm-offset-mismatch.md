@@ -66,7 +66,7 @@ common-mode gain they still keep more margin than the light states did before.
 
 Screened on the schematic only, the other variants were: the CMFB at twice the current with
 21 kOhm (sensitivity sum 10.1 mV), the CMFB at its old current with 25 kOhm and a quarter of the
-sink fast (9.4 mV), with 9 kOhm and an eighth of the sink fast (31.6 deg in the heavy states), and
+sink fast (9.4 mV), with 9 kOhm and an eighth of the sink fast (31.6 deg in the heavy states),
 at twice the current with 6 kOhm and the old split (40.7 deg at ss_cold in the re-read after LS
 opens), and at twice the current with 13 kOhm and a quarter of the sink fast (46.8 deg in the
 heavy states). A single 0.35/6 snake for the 7 kOhm version of attempt 3 failed Magic's poly resistor
@@ -103,11 +103,12 @@ ss_cold in signoff/pending), with final levels well inside the 30 mV window.
 | power, tt | 1.376 mW | 1.446 mW | `signoff sim signoff/lerix.toml typ --corner tt` |
 | function_typ, tt | | 25.17 mV | same |
 | rise | 42.73 ns (ss_cold) | 43.06 ns (ss_cold), 36.77 (tt), 34.34 (ff_hot) | `signoff sim signoff/lerix.toml rise` |
-| gain | 5.81 to 7.57 mV/fC | GAIN | `signoff sim signoff/lerix.toml reread` |
+| gain | 5.81 to 7.57 mV/fC | 5.80 (ss_cold), 6.70 (tt), 7.55 (ff_hot) mV/fC | `signoff sim signoff/lerix.toml reread` |
 | enc, 10 pF | 1427 e (27 C), 1580 e (85 C) | 1409 e (27 C), 1558 e (85 C) | `signoff sim signoff/lerix.toml enc` |
 
 The worst common-mode margin is still in the re-read after LS opens at ss_cold. The heavy states
-now sit at 55.5 to 58.6 deg.
+now sit at 55.5 to 58.6 deg. The gain over mismatch samples (gain_mismatch) was not rerun, and
+the gain at ss_cold keeps 3.6% of margin as before.
 
 **Left open.** The scratch deck's operating point sits 7 to 11 mV above VCM at nominal, against
 -0.5 to 1 mV at the end of the wake bench, so the settled level depends a little on the state the

@@ -39,7 +39,10 @@ def read_values(path):
                 raise DatasheetError(f"{path}: {line['row']} at {line['where']} has no number") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}: {line['row']} at {line['where']} is not finite")
-            values.append((line["row"], line["where"].split()[0], value, line["unit"]))
+            corner = re.match(r"\w+", line["where"] or "")
+            if not corner:
+                raise DatasheetError(f"{path}: {line['row']} has no corner")
+            values.append((line["row"], corner[0], value, line["unit"]))
     if not values:
         raise DatasheetError(f"{path} holds no figures")
     return values
@@ -113,7 +116,10 @@ def table(values, limits, sources):
                 value = worst(found[corner], low, high)
                 worsts.append(value)
                 count = len(found[corner])
-                cells.append(f"{value:.4g}" + (f" (worst of {count})" if count > 1 else ""))
+                if spec.get("statistic"):
+                    cells.append(f"{value:.4g} ({spec['statistic']} of {spec.get('samples', '')})")
+                else:
+                    cells.append(f"{value:.4g}" + (f" (worst of {count})" if count > 1 else ""))
             else:
                 cells.append("")
         share, absolute = margin(worst(worsts, low, high), low, high)

@@ -35,6 +35,7 @@ def test_table_from_a_run():
     assert "missed by 4.0%" in lines["Rise"]
     assert "| 0 |" in lines["Logic failures"]
     assert "not measured" in lines["Wake-up"]
+    assert "| 6 (sigma of 10) | 5.1 (sigma of 10) |  | 20.0% |" in lines["Common-mode spread"]
 
 
 def test_splice_replaces_only_the_block():
@@ -45,7 +46,8 @@ def test_splice_replaces_only_the_block():
 
 
 @pytest.mark.parametrize("content", ["", "row,where,value,unit\n", "row,where,value,unit\ngain,tt,abc,mV\n",
-                                     "row,where,value,unit\ngain,tt,nan,mV\n", "a,b\n1,2\n"])
+                                     "row,where,value,unit\ngain,tt,nan,mV\n", "a,b\n1,2\n",
+                                     "row,where,value,unit\ngain,,6.7,mV\n"])
 def test_read_values_fails_on_garbled_input(tmp_path, content):
     path = tmp_path / "values.csv"
     path.write_text(content)

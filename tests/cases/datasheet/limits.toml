@@ -34,3 +34,13 @@ about = "Wake-up"
 figure = "wake.wake_us"
 unit = "us"
 max = 2.0
+
+[[spec]]
+name = "cm_spread"
+about = "Common-mode spread"
+figure = "wake.cm_end_mv"
+unit = "mV"
+max = 7.5
+samples = 10
+statistic = "sigma"
+corners = ["tt", "ss_cold"]

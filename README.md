@@ -21,55 +21,56 @@ lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR CLAMP W
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` (39 min 54 s on 8 cores), which runs
+The figures below come from a clean-clone run of `.ci/run` (37 min 44 s on 8 cores), which runs
 `signoff run` on signoff/lerix.toml and signoff/lerix_core.toml with the drawn core simulated from
 its own extraction (Magic's netlist less the MIM plate term, see below). lerix_bias, lerix_latch and
 lerix_cell are simulated from their schematics. Worst is the value nearest the limit over the row's
 corners (and mismatch samples where it has them), and the margin is its distance from the limit.
-That run ended SIGNOFF PASS on lerix_core.toml and SIGNOFF OPEN on lerix.toml, where one row is
-unmet and stands in `signoff/pending`: the wake-up over mismatch at ss_cold. Every planted fault
-of both configurations (six and one) was caught. The datasheet, [doc/datasheet.md](doc/datasheet.md),
-gives every row at each corner.
+That run ended SIGNOFF PASS on both configurations, with `signoff/pending` empty, and every planted
+fault of both configurations (seven and one) was caught. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| Whole circuit: 4 fC written and re-read, differential output step | 22.4 to 31.6 mV | 25.24 mV | tt | 13% | extracted core |
-| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 fC | 0.120 fC | ss_cold | 70% | extracted core |
-| Active power, all transistor supplies | at most 1.5 mW | 1.376 mW | tt | 8.3% | extracted core |
-| ENC with a 10 pF strip, estimate | at most 2000 e | 1580 e | tt, 85 C (1427 e at 27 C) | 21% | extracted core |
-| ENC with a 10 pF strip, stretch | at most 1500 e | 1580 e | tt, 85 C | missed (stretch) | extracted core |
-| Preamplifier 10 to 90% rise for 4 fC | at most 50 ns | 42.73 ns | ss_cold | 15% | extracted core |
-| Re-read gain, differential | 5.6 to 7.9 mV/fC | 5.810 mV/fC | ss_cold (7.570 at ff_hot) | 3.8% | extracted core |
-| Re-read gain over 10 mismatch samples | 5.6 to 7.9 mV/fC | 6.605 mV/fC | tt, sample 7 | 18% | extracted core |
+| Whole circuit: 4 fC written and re-read, differential output step | 22.4 to 31.6 mV | 25.12 mV | tt | 12% | extracted core |
+| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 fC | 0.132 fC | ss_cold | 67% | extracted core |
+| Active power, all transistor supplies | at most 1.5 mW | 1.446 mW | tt | 3.6% | extracted core |
+| ENC with a 10 pF strip, estimate | at most 2000 e | 1557 e | tt, 85 C (1408 e at 27 C) | 22% | extracted core |
+| ENC with a 10 pF strip, stretch | at most 1500 e | 1557 e | tt, 85 C | missed (stretch) | extracted core |
+| Preamplifier 10 to 90% rise for 4 fC | at most 50 ns | 42.57 ns | ss_cold | 15% | extracted core |
+| Re-read gain, differential | 5.6 to 7.9 mV/fC | 5.810 mV/fC | ss_cold (7.541 at ff_hot) | 3.7% | extracted core |
+| Re-read gain over 10 mismatch samples | 5.6 to 7.9 mV/fC | 6.821 mV/fC | tt, sample 4 | 14% | extracted core |
 | Stored-sample droop, input-referred | at most 1000 e | 1.26 e | ff_hot | 99% | extracted core |
 | Stored-sample droop over 10 mismatch samples | at most 1000 e | 1.27 e | ff_hot | 99% | extracted core |
-| Wake-up to within 1 mV of the settled differential output | at most 2 us | 1.667 us | every corner | 17% | extracted core |
-| Wake-up over 10 mismatch samples, tt and ss_cold | at most 2 us | 3.398 us | ss_cold, sample 1 (tt: 1.667 us in every sample) | missed, open | extracted core |
-| Analog power-down current, clock stopped | at most 2 uA | 0.041 uA | ff_hot | 98% | extracted core |
-| Preamplifier loop phase margin, every switch state | at least 60 deg | 66.17 deg | tt | 10% | extracted core |
-| Common-mode loop phase margin, every switch state | at least 45 deg | 48.33 deg | ss_cold | 7.4% | extracted core |
+| Wake-up to within 1 mV of the settled differential output | at most 2 us | 1.379 us | ss_cold | 31% | extracted core |
+| Wake-up over 10 mismatch samples, tt and ss_cold | at most 2 us | 1.956 us | ss_cold, sample 10 (tt: 1.282 us) | 2.2% | extracted core |
+| Analog power-down current, clock stopped | at most 2 uA | 0.042 uA | ff_hot | 98% | extracted core |
+| Preamplifier loop phase margin, every switch state | at least 60 deg | 66.11 deg | tt | 10% | extracted core |
+| Common-mode loop phase margin, every switch state | at least 45 deg | 49.75 deg | ss_cold | 11% | extracted core |
 | Bias reference start, after power-up and power-down | at most 1 us | 0.017 us | ss_cold | 98% | schematic bias |
-| Model re-read gain against the transistors | at most 3% | 0.47% | tt (0.44% ss_cold, 0.05% ff_hot) | 84% | model against the extracted core |
+| Model re-read gain against the transistors | at most 3% | 0.37% | ss_cold (0.35% tt, 0.19% ff_hot) | 88% | model against the extracted core |
 | Nonlinearity over ±20 fC on the model, stretch | at most 1% | 0.005% | tt | 99% | model |
 | Controller bench around the model, failures | 0 | 0 | | | RTL and model, Icarus |
 | Controller reset test, unknown outputs | 0 | 0 | | | RTL, Icarus |
 | Controller route violations | 0 | 0 | | | routed netlist |
-| Controller setup slack, slow and fast, 5% derate | at least 0 ns | 8.811 ns | slow | | routed netlist |
-| Controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.134 ns | fast | | routed netlist |
-| Pseudo-resistor R.C1 (own row) | 10 to 50 us | 38.69 us | ss_cold (12.96 at ff_hot) | 23% | extracted core |
-| High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.198 fC | tt | 51% | extracted core |
-| Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.21 mV | tt | 96% | extracted core |
-| Output common mode before writing resumes, pattern (own row) | at most 5 mV | 0.43 mV | ss_cold | 91% | extracted core |
+| Controller setup slack, slow and fast, 5% derate | at least 0 ns | 8.838 ns | slow | | routed netlist |
+| Controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.086 ns | fast | | routed netlist |
+| Pseudo-resistor R.C1 (own row) | 10 to 50 us | 39.02 us | ss_cold (13.08 at ff_hot) | 22% | extracted core |
+| High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.003 fC | tt | 99% | extracted core |
+| Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.05 mV | tt | 99% | extracted core |
+| Output common mode before writing resumes, pattern (own row) | at most 5 mV | 0.07 mV | ss_cold | 99% | extracted core |
+| Output common mode move at each write edge, typ (own row) | at most 10 mV | 2.08 mV | tt | 79% | extracted core |
+| Output common mode at the end of the wake bench, sigma over 10 mismatch samples (own row) | at most 7.5 mV | 5.31 mV | ss_cold (5.11 at tt) | 29% | extracted core |
 
 signoff names every netlist "schematic" in its figure table; the core in those benches is the
-extracted one, as lerix.toml lists it with its layout. The wake-up over mismatch misses at ss_cold
-because the pipeline cells keep their power-down history into the first writes after a wake-up:
-five of ten samples take 2.05 to 3.40 us. The bus clamp that clears the cells at wake-up is not
-built yet (doc/notes/wake-cm-windup.md). The high-range figure
-is 0.005 fC on the schematic core and 0.198 fC on the drawn one; the cause is not traced yet (on the
-drawn core c2p and c2n keep 17.5 fF each to their own output). With mismatch the output common mode
-settles up to 24.3 mV from VCM at tt (sigma 11.8 mV), not far from the wake bench's 30 mV bound;
-that is not traced either.
+extracted one, as lerix.toml lists it with its layout. Every bench of the whole channel starts the
+cells' plates apart by .ic (P plates low, N plates high), where a long power-down could have left
+them, and the pipeline's bus clamp clears them before writing starts
+(doc/notes/pipeline-wake-clamp.md). Three rows have little margin. The wake-up over mismatch at
+ss_cold is set in its slowest sample by a slow differential drift after the soft reset, which is
+not traced. Active power rose from 1.376 to 1.446 mW when the common-mode feedback was doubled in
+current to narrow the output common mode under mismatch (doc/notes/cm-offset-mismatch.md). The
+controller's hold slack is 0.086 ns at the fast corner.
 
 ## Model and logic
 
@@ -81,7 +82,7 @@ bias for the output bound and the wake-up; the noise estimate for the ENC), runs
 controller in Icarus, and compares its re-read gain with a transistor re-read of the same pattern
 on the extracted core (doc/notes/model-bench.md). The planted fault pipeline_reread_uncrossed, the
 pipeline's re-read switches wired uncrossed, takes the transistor gain to -6.76 mV/fC while the
-model's blocks are untouched, and fails the row with 199.2 to 200.4% at the three corners in the CI run.
+model's blocks are untouched, and fails the row with 199.3 to 200.5% at the three corners in the CI run.
 
 The logic bench (`make logic`) runs lerix_ctrl with the model as the channel in Icarus: every LAT
 from 1 to 31, back-to-back triggers, triggers while BUSY, on invalid cells and in power-down, the
@@ -109,17 +110,17 @@ run, all on the extracted core.
 
 | Item | Figure |
 |---|---|
-| Size | 180.6 x 269.7 um, lerix_core.area_um2 48716 |
+| Size | 207.6 x 269.7 um, lerix_core.area_um2 55986 |
 | DRC | no violation |
-| LVS | 140 devices and 21 ports match |
+| LVS | 146 devices and 21 ports match |
 | MIM plate term removed (own extraction) | 20.975 fF, 1.748 fF in each of 12 units |
-| Wiring capacitance kept | 4347.6 fF of the 4368.6 fF in Magic's netlist |
-| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 34.79 ns at tt, 41.67 ns at ss_cold, 32.28 ns at ff_hot |
+| Wiring capacitance kept | 4490.9 fF of the 4511.9 fF in Magic's netlist |
+| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 35.67 ns at tt, 42.37 ns at ss_cold, 33.47 ns at ff_hot |
 | Planted fault layout_c1_swap (a C1 unit on the wrong output) | caught by LVS |
 
 signoff/lerix.toml simulates the same own extraction in every bench that holds the core. In the
-same CI run the re-read gain was 5.810, 6.689 and 7.570 mV/fC at ss_cold, tt and ff_hot, and the
-stability bench gave 66.17 deg differential and 54.45 deg common mode at tt.
+same CI run the re-read gain was 5.810, 6.692 and 7.541 mV/fC at ss_cold, tt and ff_hot, and the
+stability bench gave 66.11 deg differential and 54.01 deg common mode at tt.
 
 ![lerix_core](doc/lerix_core.png)
 
@@ -143,17 +144,18 @@ cores).
 | Figure | Value |
 |---|---|
 | Router violations (flow_route, at most 0) | 0 |
-| Worst setup slack (flow_setup, at least 0) | 8.811 ns at slow |
-| Worst hold slack (flow_hold, at least 0) | 0.134 ns at fast, LAT[2] to read_address |
-| Cells, taps and fill left out | 539, of which 95 are registers |
+| Worst setup slack (flow_setup, at least 0) | 8.838 ns at slow |
+| Worst hold slack (flow_hold, at least 0) | 0.086 ns at fast |
+| Cells, taps and fill left out | 517, of which 96 are registers |
 | Die and core | 130 x 130 um (16900 um2), core 11911 um2 |
-| Power at tt, activity of normal writing | 90.3 uW |
-| Power, the flow's default activity | 164.1 uW at fast |
+| Power at tt, activity of normal writing | 94.3 uW |
+| Power, the flow's default activity | 171.0 uW at fast |
 
 The setup figure is the bound that the SDC puts on RST_N and PD, a tenth of the BX from the pin
-to the synchronisers' clear pins (doc/notes/controller-flow.md). The synchronous paths keep at
-least 55.5 ns (HIRANGE to CS). The controller maps to more than twice the 200 cells of the plan,
-mostly for the 32 word-line registers, the 32 valid flags and their decoders.
+to the synchronisers' clear pins (doc/notes/controller-flow.md). The controller maps to more than twice the 200 cells of the plan,
+mostly for the 32 word-line registers, the 32 valid flags and their decoders. The word-line
+registers are set rather than cleared by the power-down reset, since every word line closes on the
+clamped bus in power-down.
 
 ## Set-up
 

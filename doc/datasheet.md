@@ -94,50 +94,54 @@ signoff/lerix_core.toml.
 <!-- results table: written by python -m lerix.datasheet -->
 | Row | Limit | Unit | ss_cold | tt | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
-| Whole circuit: 4 fC written and re-read, differential output step | at least 22.4, at most 31.6 | mV |  | 25.24 |  | 12.7% | extracted core |
-| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 | fC | 0.1203 | 0.08714 | 0.06069 | 69.9% | extracted core |
-| Active power, all transistor supplies | at most 1.5 | mW |  | 1.376 |  | 8.3% | extracted core |
-| ENC with a 10 pF strip, estimate from the extracted OTA | at most 2000 | e |  | 1580 (worst of 2) |  | 21.0% | extracted core |
-| ENC with a 10 pF strip, stretch | at most 1500 | e |  | 1580 (worst of 2) |  | missed by 5.3% | extracted core |
-| Preamplifier 10 to 90% rise for 4 fC | at most 50 | ns | 42.73 | 35.89 | 33.23 | 14.5% | extracted core |
-| Re-read gain, differential, C1 only in re-read | at least 5.6, at most 7.9 | mV/fC | 5.81 | 6.689 | 7.57 | 3.8% | extracted core |
-| Re-read gain over mismatch samples | at least 5.6, at most 7.9 | mV/fC |  | 6.769 (worst of 10) |  | 14.3% | extracted core |
-| Stored-sample droop over 3.1 us after 20 fC, other cells at full scale, input-referred | at most 1000 | e |  |  | 1.259 | 99.9% | extracted core |
-| Stored-sample droop over mismatch samples | at most 1000 | e |  |  | 1.27 (worst of 10) | 99.9% | extracted core |
-| Wake-up from power-down to within 1 mV of the settled differential output | at most 2 | us | 1.667 | 1.667 | 1.667 | 16.6% | extracted core |
-| Wake-up over mismatch samples, whatever the pipeline cells held before power-down | at most 2 | us | 3.398 (worst of 10) | 1.667 (worst of 10) |  | missed by 69.9% | extracted core |
-| Analog power-down current, clock stopped | at most 2 | uA |  |  | 0.0411 | 97.9% | extracted core |
-| Preamplifier differential loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 60 | deg | 66.7 | 66.17 | 66.58 | 10.3% | extracted core |
-| Common-mode loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 45 | deg | 48.33 | 54.45 | 59.97 | 7.4% | extracted core |
-| Bias reference reaches half its design current after power-up and after power-down | at most 1 | us | 0.0174 | 0.0103 | 0.00714 | 98.3% | schematic bias |
-| Model re-read gain against the transistors | at most 3 | % | 0.4423 | 0.4728 | 0.05363 | 84.2% | model against the extracted core |
-| Nonlinearity over +-20 fC on the model, share of full scale (stretch) | at most 1 | % | 0.0005167 | 0.004604 | 0.0007921 | 99.5% | model |
+| Whole circuit: 4 fC written and re-read, differential output step | at least 22.4, at most 31.6 | mV |  | 25.12 |  | 12.1% | extracted core |
+| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 | fC | 0.132 | 0.08487 | 0.07146 | 67.0% | extracted core |
+| Active power, all transistor supplies | at most 1.5 | mW |  | 1.446 |  | 3.6% | extracted core |
+| ENC with a 10 pF strip, estimate from the extracted OTA | at most 2000 | e |  | 1557 (worst of 2) |  | 22.1% | extracted core |
+| ENC with a 10 pF strip, stretch | at most 1500 | e |  | 1557 (worst of 2) |  | missed by 3.8% | extracted core |
+| Preamplifier 10 to 90% rise for 4 fC | at most 50 | ns | 42.57 | 36 | 33.74 | 14.9% | extracted core |
+| Re-read gain, differential, C1 only in re-read | at least 5.6, at most 7.9 | mV/fC | 5.81 | 6.692 | 7.541 | 3.7% | extracted core |
+| Re-read gain over mismatch samples | at least 5.6, at most 7.9 | mV/fC |  | 6.821 (worst of 10) |  | 13.7% | extracted core |
+| Stored-sample droop over 3.1 us after 20 fC, other cells at full scale, input-referred | at most 1000 | e |  |  | 1.262 | 99.9% | extracted core |
+| Stored-sample droop over mismatch samples | at most 1000 | e |  |  | 1.272 (worst of 10) | 99.9% | extracted core |
+| Wake-up from power-down to within 1 mV of the settled differential output | at most 2 | us | 1.379 | 1.186 | 1.09 | 31.1% | extracted core |
+| Wake-up over mismatch samples, whatever the pipeline cells held before power-down | at most 2 | us | 1.956 (worst of 10) | 1.282 (worst of 10) |  | 2.2% | extracted core |
+| Analog power-down current, clock stopped | at most 2 | uA |  |  | 0.04223 | 97.9% | extracted core |
+| Preamplifier differential loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 60 | deg | 66.61 | 66.11 | 66.67 | 10.2% | extracted core |
+| Common-mode loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 45 | deg | 49.75 | 54.01 | 55.5 | 10.6% | extracted core |
+| Bias reference reaches half its design current after power-up and after power-down | at most 1 | us | 0.01741 | 0.0103 | 0.007135 | 98.3% | schematic bias |
+| Model re-read gain against the transistors | at most 3 | % | 0.3692 | 0.3528 | 0.1852 | 87.7% | model against the extracted core |
+| Nonlinearity over +-20 fC on the model, share of full scale (stretch) | at most 1 | % | 0.000659 | 0.004584 | 0.0008043 | 99.5% | model |
 | Controller self-checking bench around the model, failures | at most 0 |  |  | 0 |  | 0 | RTL and model, Icarus |
 | Controller reset test in Icarus, unknown outputs | at most 0 |  |  | 0 |  | 0 | RTL, Icarus |
 | Controller routed on sky130_fd_sc_hd, router violations | at most 0 |  |  | 0 |  | 0 | routed netlist |
-| Controller worst setup slack at slow and fast corners, 5% derate | at least 0 | ns |  | 8.811 |  | 8.81 ns | routed netlist |
-| Controller worst hold slack at slow and fast corners, 5% derate | at least 0 | ns |  | 0.1344 |  | 0.134 ns | routed netlist |
-| High range: an empty sample re-read after a 20 fC re-read, input-referred | at most 0.4 | fC |  | 0.198 |  | 50.5% | extracted core |
-| Pseudo-resistor time constant R.C1, small signal, each side | at least 10, at most 50 | us | 38.69 | 22.29 | 12.96 | 22.6% | extracted core |
-| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after a re-read | at most 5 | mV |  | 0.2082 (worst of 2) |  | 95.8% | extracted core |
-| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after each re-read of the pattern | at most 5 | mV | 0.4304 (worst of 6) | 0.2082 (worst of 6) | 0.07424 (worst of 6) | 91.4% | extracted core |
+| Controller worst setup slack at slow and fast corners, 5% derate | at least 0 | ns |  | 8.838 |  | 8.84 ns | routed netlist |
+| Controller worst hold slack at slow and fast corners, 5% derate | at least 0 | ns |  | 0.0862 |  | 0.0862 ns | routed netlist |
+| High range: an empty sample re-read after a 20 fC re-read, input-referred | at most 0.4 | fC |  | 0.003272 |  | 99.2% | extracted core |
+| Pseudo-resistor time constant R.C1, small signal, each side | at least 10, at most 50 | us | 39.02 | 22.52 | 13.08 | 22.0% | extracted core |
+| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after a re-read | at most 5 | mV |  | 0.0488 (worst of 2) |  | 99.0% | extracted core |
+| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after each re-read of the pattern | at most 5 | mV | 0.07115 (worst of 6) | 0.04879 (worst of 6) | 0.02144 (worst of 6) | 98.6% | extracted core |
+| Output common mode, largest move in a BX against its level 3 ns before the edge, over every edge of the typ run where a word line moves with IS closed | at most 10 | mV |  | 2.078 |  | 79.2% | extracted core |
+| Output common mode less VCM at the end of the wake bench, spread over mismatch samples | at most 7.5 | mV | 5.309 (sigma of 10) | 5.105 (sigma of 10) |  | 29.2% | extracted core |
 <!-- end of results table -->
 
-The run is a clean-clone `.ci/run` (39 min 54 s on 8 cores), which runs `signoff run` on both
-configurations. Its verdict was SIGNOFF OPEN on lerix.toml, where only the wake-up over mismatch at
-ss_cold is unmet, and SIGNOFF PASS on lerix_core.toml, where the drawn core alone rises in
-41.67 ns at ss_cold (32.28 ns at ff_hot) with the write-state load. Every planted fault of both
-configurations was caught. signoff marks these transistor rows "schematic"; the core in them is
-the extracted one. The netlist column names what each row simulates: lerix_bias, lerix_latch and
-lerix_cell are from their schematics, and the model rows compare the model with a transistor
-re-read on the extracted core.
+The run is a clean-clone `.ci/run` (37 min 44 s on 8 cores), which runs `signoff run` on both
+configurations. Its verdict was SIGNOFF PASS on lerix.toml and on lerix_core.toml, where the drawn
+core alone rises in 42.37 ns at ss_cold (33.47 ns at ff_hot) with the write-state load. Every
+planted fault of both configurations (seven and one) was caught. signoff marks these transistor
+rows "schematic"; the core in them is the extracted one. The netlist column names what each row
+simulates: lerix_bias, lerix_latch and lerix_cell are from their schematics, and the model rows
+compare the model with a transistor re-read on the extracted core. Every bench of the whole
+channel starts its cells' plates apart by .ic (P plates low, N plates high), so the wake-up rows
+hold whatever the cells held before power-down.
 
-Open items:
+Rows with little margin:
 
-- The wake-up over mismatch misses at ss_cold: five of ten samples take 2.05 to 3.40 us. The
-  pipeline cells keep their power-down history into the first writes after a wake-up, and the bus
-  clamp that clears them is not built yet. Every tt sample wakes in 1.667 us.
-- The ENC stretch row (1500 e) is missed at 85 C (1580 e); the binding 2000 e row is met.
+- The wake-up over mismatch at ss_cold reads 1.956 us in its slowest sample, against 2 us. That
+  sample is set by a slow differential drift after the soft reset, which is not traced.
+- Active power is 1.446 mW at tt against 1.5 mW, after the common-mode feedback was doubled in
+  current to narrow the output common mode under mismatch.
+- The ENC stretch row (1500 e) is missed at 85 C (1557 e); the binding 2000 e row is met.
 
 ## Re-read transfer and the model
 
@@ -156,26 +160,26 @@ constant over the swing.
 
 | Parameter | Block simulation | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| C1 (fF) | write-state AC, charge gain at the BX rate | 348.2 | 304.0 | 264.0 |
-| C2 (fF) | the same with CS closed, less C1 | 363.1 | 319.8 | 279.8 |
-| Input node (pF) | the same, current balance at INN | 10.28 | 10.29 | 10.36 |
-| OTA open-loop gain | the same, output over input at 100 Hz | 9988 | 7131 | 2817 |
-| R·C1 of the pseudo-resistor (us) | low corner of the write charge gain | 26.5 | 16.9 | 10.5 |
-| Write settling (ns) | high corner of the write charge gain | 20.5 | 16.3 | 14.8 |
-| Output bound (mV, differential) | core with 1 pF a side, charge ramps | 1095 | 568 | 351 |
+| C1 (fF) | write-state AC, charge gain at the BX rate | 348.1 | 304.1 | 264.2 |
+| C2 (fF) | the same with CS closed, less C1 | 363.2 | 319.8 | 279.8 |
+| Input node (pF) | the same, current balance at INN | 10.28 | 10.29 | 10.37 |
+| OTA open-loop gain | the same, output over input at 100 Hz | 9982 | 7031 | 2662 |
+| R·C1 of the pseudo-resistor (us) | low corner of the write charge gain | 32.0 | 19.4 | 11.8 |
+| Write settling (ns) | high corner of the write charge gain | 21.0 | 16.8 | 15.4 |
+| Output bound (mV, differential) | core with 1 pF a side, charge ramps | 1013 | 1144 | 338 |
 | Cell capacitance (fF a side) | lerix_cell, AC with the word line closed | 803.4 | 702.6 | 609.6 |
-| Cell leakage (fA, differential) | lerix_cell, 20 fC level over 3.1 us | 116.6 | 131.5 | 153.4 |
+| Cell leakage (fA, differential) | lerix_cell, 20 fC level over 3.1 us | 114.0 | 133.7 | 151.4 |
 | Latch and follower, linear term | lerix_latch, eleven steps over +-200 mV | -0.9028 | -0.9021 | -0.9018 |
 | Latch and follower, cubic term (1/V^2) | the same | -0.0012 | -0.0109 | 0.0014 |
-| ENC (e) | the noise estimate at the corner's temperature | 1327 | 1427 | 1542 |
-| Bias settling after PD falls (us) | core and bias, last line within 10% | 1.68 | 0.82 | 0.52 |
-| Model gain (mV/fC) | the model in Icarus with the controller | 5.836 | 6.721 | 7.574 |
-| Transistor gain (mV/fC) | the whole channel, reread pattern | 5.810 | 6.689 | 7.570 |
-| Gain error (%, limit 3) | | 0.44 | 0.47 | 0.05 |
+| ENC (e) | the noise estimate at the corner's temperature | 1305 | 1408 | 1521 |
+| Bias settling after PD falls (us) | core and bias, last line within 10% | 1.68 | 0.79 | 0.72 |
+| Model gain (mV/fC) | the model in Icarus with the controller | 5.831 | 6.715 | 7.555 |
+| Transistor gain (mV/fC) | the whole channel, reread pattern | 5.810 | 6.692 | 7.541 |
+| Gain error (%, limit 3) | | 0.37 | 0.35 | 0.19 |
 
 The figures come from the model bench in the clean-clone CI run named under the results table.
 The pseudo-resistor's R·C1 here is the write transfer's low corner; the project's prbias row
-measures it small-signal on the replica (22.3 us at tt). The output bound is taken with the
+measures it small-signal on the replica (22.5 us at tt). The output bound is taken with the
 pseudo-resistor path open and a lumped load; why it spreads so much over the corners was not
 traced, and it lies far beyond the +-20 fC range (about +-70 mV written, +-175 mV re-read). The
 gain run takes the ENC as zero; the logic bench runs the model with its noise on.
@@ -193,16 +197,15 @@ and 20 pF, tt, extracted core). A 20 pF strip misses the 2000 e limit at 85 C (2
 
 ![Wake-up at tt](plots/wake.png)
 
-The plot is the wake bench at tt on the extracted core (`signoff sim signoff/lerix.toml wake
---corner tt --samples 0`, rerun with its waves kept by `python3 -m lerix.plots wake`). PD falls at
-0.3 us. The bench injects an imbalance of 3 pC and -1.5 pC into the strip and dummy during the
-wake-up hold, and the core pulls both back while RS is closed. Writing resumes at the first of the
-common-mode spikes, near 1.85 us. The bench's figure, 1.667 us from the release, is the latest of
-the bias, the common mode and the differential output settling at the cells' sampling instants.
-The spikes of about 130 mV at every later clock edge come with the word-line switching; each
-falls back within about 50 ns, and the common mode still moves by several mV at the sampling
-instant. The first pass through the pipeline
-after a wake-up also carries whatever the cells held in power-down (see the open items above).
+The plot is the wake bench at tt on the extracted core, from the clean-clone CI run's deck, rerun
+with its waves kept by `python3 -m lerix.plots wake`. PD falls at 0.3 us. The cells start with
+their plates apart and the bus clamp clears them in power-down. The bench injects an imbalance of
+3 pC and -1.5 pC into the strip and dummy during the wake-up hold, with IS open, and the core pulls
+both back while RS is closed. The clamp opens and writing resumes near 1.78 us, where the common
+mode dips by about 25 mV for 20 ns as the soft reset opens. The bench's figure, 1.186 us from the
+release, is the latest of the bias, the common mode and the differential output settling at the
+cells' sampling instants. At every later clock edge the word-line switching moves the common mode
+by about 2 mV for a few nanoseconds, and it is flat again well before the sampling instant.
 
 ## Common-mode voltage range
 
@@ -228,15 +231,15 @@ Re-read gain in mV/fC. The datasheet's figures are all taken at VCM = 0.6 V.
 
 | Part | Power at tt | Run |
 |---|---|---|
-| Channel: bias, preamplifier, pipeline and latch drivers, followers (VDDA and VDDD) | 1.376 mW | typ bench, extracted core |
-| Controller, 539 cells of sky130_fd_sc_hd | 0.090 mW | flow bench: the routed netlist, activity from 500 BX of writing with a trigger every 50 BX |
-| Total | 1.466 mW | |
+| Channel: bias, preamplifier, pipeline and latch drivers, followers (VDDA and VDDD) | 1.446 mW | typ bench, extracted core |
+| Controller, 517 cells of sky130_fd_sc_hd | 0.094 mW | flow bench: the routed netlist, activity from 500 BX of writing with a trigger every 50 BX |
+| Total | 1.540 mW | |
 
-The specification's power row counts the transistor supplies of the channel, 1.376 mW against
+The specification's power row counts the transistor supplies of the channel, 1.446 mW against
 1.5 mW. The controller's share comes from the routed netlist at the typical library with the
 switching activity of a gate-level run; the flow's own report, with OpenROAD's default activity,
-gives 164 uW at its fast corner. In
-power-down, with the clock stopped, the analog supplies draw 0.041 uA at ff_hot (powerdown bench).
+gives 171 uW at its fast corner. In
+power-down, with the clock stopped, the analog supplies draw 0.042 uA at ff_hot (powerdown bench).
 
 ## Area
 
@@ -245,12 +248,12 @@ allowance, and the controller's figure is the die of its ORFS run.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| Core: OTA, CMFB, C1, C2, pseudo-resistors, resets | 48716 | drawn, 180.6 x 269.7 um (signoff's lerix_core.area_um2) |
+| Core: OTA, CMFB, C1, C2, pseudo-resistors, resets | 55986 | drawn, 207.6 x 269.7 um (signoff's lerix_core.area_um2) |
 | Pipeline: 32 cells, bus, write and re-read switches | about 43000 | estimate: 448 MIM units of 6.92 um at a 9.5 um pitch, with the switches and drivers |
 | Latch and followers | about 4000 | estimate: CL, CB and Ch of both sides as MIM units, switches and followers |
 | Bias | about 1500 | estimate |
 | Controller | 16900 | ORFS die of 130 x 130 um (core 11911 um2), flow bench |
-| Total | about 114000 | |
+| Total | about 121000 | |
 
 ## Layout of the core
 

@@ -71,12 +71,20 @@ The common mode while writing sits 10.5 mV higher with the clamp than before. In
 the first writes moved the input common mode through C1, and the output common mode follows the
 input common mode through the common-mode loop's finite gain (doc/notes/cm-offset-mismatch.md).
 
-**Wake-up.** `signoff sim signoff/lerix.toml wake` on the extracted core, ten mismatch samples:
+**Wake-up.** `signoff sim signoff/lerix.toml wake` on the extracted core with the clamp, ten
+mismatch samples, first with the CMFB as landed and then with the CMFB of
+doc/notes/cm-offset-mismatch.md (the clean-clone CI run of signoff/lerix.toml):
 
-| Corner | Nominal | Mismatch samples | Final common mode less VCM |
+| Corner, CMFB | Nominal | Mismatch samples | Final common mode less VCM |
 |---|---|---|---|
-| tt | 1.090 us | 1.090 to 1.379 us | -14.6 to +25.4 mV (sigma 11.8 mV) |
-| ss_cold | 1.379 us | 1.186 to 1.956 us | -11.8 to +28.2 mV (sigma 11.6 mV) |
+| tt, as landed | 1.090 us | 1.090 to 1.379 us | -14.6 to +25.4 mV (sigma 11.8 mV) |
+| ss_cold, as landed | 1.379 us | 1.186 to 1.956 us | -11.8 to +28.2 mV (sigma 11.6 mV) |
+| tt, CI run | 1.186 us | 1.090 to 1.282 us | -0.9 to +15.1 mV (sigma 5.1 mV) |
+| ss_cold, CI run | 1.379 us | 1.186 to 1.956 us | +0.9 to +17.8 mV (sigma 5.3 mV) |
 
-The slowest sample at ss_cold (sample 4) is set by a slow differential drift: 1.66 mV at BX 18,
-under 1 mV from BX 22 and -0.09 mV at BX 45, while its common mode sits 24.5 mV above VCM.
+The slowest sample at ss_cold is set by a slow differential drift. In sample 4 of the first run it
+read 1.66 mV at BX 18, under 1 mV from BX 22 and -0.09 mV at BX 45, while its common mode sat
+24.5 mV above VCM. The drift is not traced. It leaves 2% of the row's margin at ss_cold.
+
+In the CI run the typ bench reads 2.08 mV at the write edges and 24.6 mV at the edge where writing
+resumes, with the same CMFB.

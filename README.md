@@ -67,8 +67,9 @@ extracted one, as lerix.toml lists it with its layout. Every bench of the whole 
 cells' plates apart by .ic (P plates low, N plates high), where a long power-down could have left
 them, and the pipeline's bus clamp clears them before writing starts
 (doc/notes/pipeline-wake-clamp.md). Three rows have little margin. The wake-up over mismatch at
-ss_cold is set in its slowest sample by a slow differential drift after the soft reset, which is
-not traced. Active power rose from 1.376 to 1.446 mW when the common-mode feedback was doubled in
+ss_cold is set in its slowest sample by the pseudo-resistors taking the differential output from
+the level the soft reset leaves toward the one the OTA's offset sets at DC (R·C1 of 39 us), a ramp
+of about 0.05 mV a BX. Active power rose from 1.376 to 1.446 mW when the common-mode feedback was doubled in
 current to narrow the output common mode under mismatch (doc/notes/cm-offset-mismatch.md). The
 controller's hold slack is 0.086 ns at the fast corner.
 

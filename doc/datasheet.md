@@ -138,7 +138,9 @@ hold whatever the cells held before power-down.
 Rows with little margin:
 
 - The wake-up over mismatch at ss_cold reads 1.956 us in its slowest sample, against 2 us. That
-  sample is set by a slow differential drift after the soft reset, which is not traced.
+  sample is set by the pseudo-resistors taking the differential output from the level the soft
+  reset leaves toward the one the OTA's offset sets at DC, with R·C1 of 39 us
+  (doc/notes/pipeline-wake-clamp.md).
 - Active power is 1.446 mW at tt against 1.5 mW, after the common-mode feedback was doubled in
   current to narrow the output common mode under mismatch.
 - The ENC stretch row (1500 e) is missed at 85 C (1557 e); the binding 2000 e row is met.

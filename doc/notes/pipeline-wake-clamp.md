@@ -82,9 +82,15 @@ doc/notes/cm-offset-mismatch.md (the clean-clone CI run of signoff/lerix.toml):
 | tt, CI run | 1.186 us | 1.090 to 1.282 us | -0.9 to +15.1 mV (sigma 5.1 mV) |
 | ss_cold, CI run | 1.379 us | 1.186 to 1.956 us | +0.9 to +17.8 mV (sigma 5.3 mV) |
 
-The slowest sample at ss_cold is set by a slow differential drift. In sample 4 of the first run it
-read 1.66 mV at BX 18, under 1 mV from BX 22 and -0.09 mV at BX 45, while its common mode sat
-24.5 mV above VCM. The drift is not traced. It leaves 2% of the row's margin at ss_cold.
+The slowest sample at ss_cold is set by a slow differential drift. In sample 10 of the CI run
+(its deck rerun by hand with the inputs saved) the inputs sit 1.00 mV apart from the end of the
+soft reset on, the OTA's own offset, while the differential output moves steadily from -1.32 mV
+at BX 20 to -2.41 mV at BX 44, about 0.05 mV a BX. The soft reset leaves C1 empty, and the
+pseudo-resistors then take the output toward the level the offset sets at DC with R·C1 of 39 us
+at ss_cold, which over 3 us looks like a ramp. The ramp crosses the bench's 1 mV band at BX 20,
+so the figure is 1.956 us. It is a baseline drift common to every cell written, which the re-read's
+correlated double sampling does not see, but the wake row counts it. It leaves 2% of the row's
+margin at ss_cold.
 
 In the CI run the typ bench reads 2.08 mV at the write edges and 24.6 mV at the edge where writing
 resumes, with the same CMFB.

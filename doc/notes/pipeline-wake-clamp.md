@@ -88,9 +88,8 @@ soft reset on, the OTA's own offset, while the differential output moves steadil
 at BX 20 to -2.41 mV at BX 44, about 0.05 mV a BX. The soft reset leaves C1 empty, and the
 pseudo-resistors then take the output toward the level the offset sets at DC with R·C1 of 39 us
 at ss_cold, which over 3 us looks like a ramp. The ramp crosses the bench's 1 mV band at BX 20,
-so the figure is 1.956 us. It is a baseline drift common to every cell written, which the re-read's
-correlated double sampling does not see, but the wake row counts it. It leaves 2% of the row's
-margin at ss_cold.
+so the figure is 1.956 us, 2% inside the row at ss_cold. Its effect on the stored samples (a
+pedestal that moves by about 0.05 mV a BX for the first microseconds of writing) was not measured.
 
 In the CI run the typ bench reads 2.08 mV at the write edges and 24.6 mV at the edge where writing
 resumes, with the same CMFB.

@@ -4,7 +4,9 @@ Lerix typ: whole channel at tt, 4 fC written and re-read, active power
 * edge of BX 36 with LAT 4 re-reads that sample. The re-read step is the held AOUTP - AOUTN
 * against the latch baseline taken before LR opens in BX 38. The peak-to-peak output common mode
 * is taken over the last BX of each soft reset, before IS closes again: after the wake-up and
-* after the re-read.
+* after the re-read. The cells start apart (lib/channel_bench.sp), so every write from BX 19 to 35
+* is a cell's first write after power-down, and the output common mode's largest move at those
+* edges is printed.
 
 .include $ROOT/benches/lib/channel.sp
 .param bx=96.15n t0=48.075n

@@ -6,7 +6,7 @@ Lerix wake: release of the power-down pin, with an imbalance injected in the wak
 * and in common mode. The figure is the latest of the bias at 90%, the output common mode within
 * 5 mV of its final level and the differential output within 1 mV of its final level, from the
 * release. Outputs are sampled where a cell would sample them, 3 ns before each clock edge, up to
-* BX 45, so the first writes of 28 cells after the wake-up fall inside the window. No figure is
+* BX 45, so the first writes of 26 cells after the wake-up fall inside the window. No figure is
 * printed unless the core pulled both imbalances back and its final common mode is within 30 mV
 * of VCM.
 

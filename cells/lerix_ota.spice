@@ -64,9 +64,9 @@ XMplp pp VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=2.32 pd=
 * down so that with only C1 and wire on the outputs (about 0.4 pF) the loop still crosses below
 * the folding-node and CMFB-diode poles. A cell on the outputs then only lowers the crossing.
 * The pairs run at 20 uA a side into a diode of twice the width, with a seventh of the
-* degeneration they had at 10 uA (5.5 against 37 kOhm). Offsets at the diode node (the diode and the VCM-side tails)
-* reach the output divided by the pairs' gm over the diode's, so that ratio sets the common-mode
-* spread under mismatch (doc/notes/cm-offset-mismatch.md).
+* degeneration they had at 10 uA (5.5 against 37 kOhm). Offsets at the diode node (the diode and
+* the VCM-side tails) reach the output divided by the pairs' gm over the diode's, so that ratio
+* sets the common-mode spread under mismatch (doc/notes/cm-offset-mismatch.md).
 XMct1a ct1a VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMct1b ct1b VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMct2a ct2a VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -51,8 +51,8 @@ XMrnn BUSN srg INP VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 p
 XMrnp BUSN srb INP VDDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Bus clamp to VCM
-* Closed with every word line in power-down and in the wake-up hold, so every cell starts writing
-* at VCM on both plates whatever it held. 0.71 kOhm at ss_cold on 32 cells and the bus (26 pF a
+* Closed with every word line in power-down, so every cell starts writing at VCM on both plates
+* whatever it held, and on the bus alone through the wake-up hold and each soft reset. 0.71 kOhm at ss_cold on 32 cells and the bus (26 pF a
 * side) clears a rail-to-rail plate to 1 mV in under 200 ns.
 XMcpn BUSP clg VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMcpp BUSP clb VCM VDDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.6 ps=6.6

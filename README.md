@@ -69,8 +69,8 @@ them, and the pipeline's bus clamp clears them before writing starts
 (doc/notes/pipeline-wake-clamp.md). Three rows have little margin. The wake-up over mismatch at
 ss_cold is set in its slowest sample by the pseudo-resistors taking the differential output from
 the level the soft reset leaves toward the one the OTA's offset sets at DC (R·C1 of 39 us), a ramp
-of about 0.05 mV a BX. Active power rose from 1.376 to 1.446 mW when the common-mode feedback was doubled in
-current to narrow the output common mode under mismatch (doc/notes/cm-offset-mismatch.md). The
+of about 0.05 mV a BX. Active power rose from 1.376 to 1.446 mW when the common-mode feedback
+was doubled in current to narrow the output common mode under mismatch (doc/notes/cm-offset-mismatch.md). The
 controller's hold slack is 0.086 ns at the fast corner.
 
 ## Model and logic
@@ -153,8 +153,8 @@ cores).
 | Power, the flow's default activity | 171.0 uW at fast |
 
 The setup figure is the bound that the SDC puts on RST_N and PD, a tenth of the BX from the pin
-to the synchronisers' clear pins (doc/notes/controller-flow.md). The controller maps to more than twice the 200 cells of the plan,
-mostly for the 32 word-line registers, the 32 valid flags and their decoders. The word-line
+to the synchronisers' clear pins (doc/notes/controller-flow.md). The controller maps to more
+than twice the 200 cells of the plan, mostly for the 32 word-line registers, the 32 valid flags and their decoders. The word-line
 registers are set rather than cleared by the power-down reset, since every word line closes on the
 clamped bus in power-down.
 

@@ -8,7 +8,8 @@ rows (ABBA over BAAB) with a dummy at each row end and a VSSA guard ring around 
 CMFB pairs beside it are a common centroid over the same two rows, with dummies. Their split tails
 (XMct1a, XMct1b, XMct2a, XMct2b) sit at the end of the tail row, and the degeneration resistors
 XRdg1 to XRdg4 (two in parallel for each pair) are snakes of four segments from the kit's
-res_high_po_0p35 generator in the resistor row. C1 and C2 are two rows of six interleaved units with a dummy unit at each end,
+res_high_po_0p35 generator in the resistor row. C1 and C2 are two rows of six interleaved units
+with a dummy unit at each end,
 drawn at the generator's smallest contact coverage (doc/notes/mim-extraction.md). The drivers on
 VDDD and VSSD sit on a substrate cut from VSSA's by isosub (81/53), since the two grounds would
 otherwise be one node through the substrate.
@@ -59,6 +60,6 @@ that is already an own extraction.
 **Figures** (`signoff run signoff/lerix_core.toml`, layout of the merged schematic). 180.6 x 273.2 um, lerix_core.area_um2 49360.
 DRC clean in the KLayout deck and in Magic, LVS 109 devices (parallel ones as one), 64 nets and
 21 ports matched. The first drawn core, before the split CMFB tails, the resistor strings and the
-power-down hold, was 164.5 x 247.3 um (40668 um2). With the CMFB at twice the current (doc/notes/cm-offset-mismatch.md)
-lerix_core.area_um2 is 55986. doc/lerix_core.png is made by layout/picture.py
+power-down hold, was 164.5 x 247.3 um (40668 um2). With the CMFB at twice the current
+(doc/notes/cm-offset-mismatch.md) lerix_core.area_um2 is 55986 in the clean-clone CI run. doc/lerix_core.png is made by layout/picture.py
 from build/gds/lerix_core.gds (`make layout-picture`).

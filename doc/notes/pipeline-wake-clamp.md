@@ -8,15 +8,16 @@ bus: the output common mode rose by up to 128.2 mV within the BX of each write e
 to 729 mV), and by 55.2 mV at the edge where IS closes and the bus at 0.90 V joined the outputs
 (`signoff sim signoff/lerix.toml typ --corner tt` on the landed design, extracted core, with the
 write-edge measurement of the present typ deck). With the plates started at 0 and 1.8 V
-alternately the wake figure was 4.07 us at tt, and at ss_cold five of ten mismatch samples missed
+alternately the wake figure was 4.07 us at tt (the design review's run), and at ss_cold five of ten mismatch samples missed
 2 us (2.05 to 3.40 us, clean-clone CI run).
 
 The outputs' power-down hold switches could not clear the cells. They let go when PD falls, two or
 three BX before the controller leaves power-down, and at 23 to 39 kOhm on about 23 pF a side they
 would take microseconds.
 
-**Fix.** The pipeline has its own clamp from each bus to VCM, a transmission gate of W=3 um
-(0.71 kOhm at ss_cold, 0.43 kOhm at tt and 0.35 kOhm at ff_hot, at VCM), driven by a new controller output, CLAMP.
+**Fix.** The pipeline has its own clamp from each bus to VCM, a transmission gate of W=3 um,
+driven by a new controller output, CLAMP. Its resistance at VCM is 0.71 kOhm at ss_cold, 0.43 kOhm
+at tt and 0.35 kOhm at ff_hot (scratch operating points of the gate alone at each corner).
 
 | State | IS | Word lines | CLAMP |
 |---|---|---|---|
@@ -27,8 +28,8 @@ would take microseconds.
 
 In power-down every cell is connected to the clamped bus, so both plates of every cell are at VCM
 when writing starts, whatever they held. At ss_cold 32 cells and the bus are about 26 pF a side,
-so a plate at a rail is within 1 mV of VCM in under 0.2 us. The word lines open at the first edge
-after the release, ten BX before the clamp lets go, so no cell is left floating on a bus that is
+so a plate at a rail is within 1 mV of VCM in under 0.2 us (by hand, 7 time constants of 18 ns).
+The word lines open at the first edge after the release, 13 BX before the clamp lets go, so no cell is left floating on a bus that is
 about to move.
 
 The clamp opens at the edge where IS closes rather than at the end of the wake-up hold. In a
@@ -53,7 +54,8 @@ closed in power-down, that first fall is the release, so the bench now takes the
 **Write-edge common mode.** The typ deck prints the largest move of the output common mode within
 each BX against its level 3 ns before the edge, over every edge where a word line moves while IS
 is closed (cm_step_mv, the own row cm_write_step, at most 10 mV), and apart from it the edge where
-IS closes and SOFT opens (cm_resume_mv). At tt on the extracted core:
+IS closes and SOFT opens (cm_resume_mv). At tt on the extracted core, both with the CMFB as landed
+(the clamp row is the typ deck rerun by hand with the bus saved):
 
 | Design | Write edges | Edge where writing resumes | Common mode while writing |
 |---|---|---|---|
@@ -64,12 +66,13 @@ With the clamp every write edge moves the common mode by 5.1 mV for a few nanose
 of the word-line switches, and it is back within 0.1 mV by the end of the BX. At the edge where
 writing resumes no cell is connected. There the common mode drops 26.8 mV within 1 ns and is back
 by 20 ns, in step with the bus, so the charge comes from the switches of that edge. The soft-reset
-devices (W=0.42 L=20, about 55 fC of channel charge each at tt) are the likely source. That is not
+devices (W=0.42 L=20, about 55 fC of channel charge each at tt by hand) are the likely source. That is not
 traced further.
 
-The common mode while writing sits 10.5 mV higher with the clamp than before. In the landed design
-the first writes moved the input common mode through C1, and the output common mode follows the
-input common mode through the common-mode loop's finite gain (doc/notes/cm-offset-mismatch.md).
+The common mode while writing sits 10.5 mV higher with the clamp than before. A likely cause is
+that in the landed design the first writes moved the input common mode through C1, and that the
+output common mode follows the input's through the common-mode loop's finite gain. That is not
+traced.
 
 **Wake-up.** `signoff sim signoff/lerix.toml wake` on the extracted core with the clamp, ten
 mismatch samples, first with the CMFB as landed and then with the CMFB of

@@ -70,4 +70,5 @@ At ss_cold, which the wake_mismatch row does not cover, five of ten samples on t
 the end of each BX moves by up to 2 mV from one cell to the next once writing resumes, as each cell
 is first written after power-down, so it does not stay within 1 mV of its final level. The cells
 kept their power-down history into those writes. The pipeline's bus clamp now clears them before
-writing starts, and every sample at ss_cold meets 2 us (doc/notes/pipeline-wake-clamp.md).
+writing starts, and in the clean-clone CI run every sample at ss_cold meets 2 us
+(doc/notes/pipeline-wake-clamp.md).

@@ -1,24 +1,25 @@
 """Datasheet plots, from the logs of the runs that make their figures.
 
 enc: ENC against strip capacitance, from make enc-sweep (build/enc_sweep/CD/tt_temp_T/command.log).
-wake: the wake-up transient, rerunning the wake bench's tt deck from signoff sim with its waves kept.
+wake: the wake-up transient over the clocked window, from the wake bench's tt run (run.log and wake.dat).
 transfer: the re-read output against charge over +-20 fC, from the model bench's runs
 (model_reread.log and command.log of each corner).
 """
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lerix.spice import SpiceError, read_figures, read_table
-from lerix.vcm import SPICEINIT
+from lerix.measure import MeasureError
+from lerix.spice import SpiceError, read_figures
+from lerix.wake import measure, read_timing, read_waves
 
 CORNERS = ("ss_cold", "tt", "ff_hot")
 TRANSFER = re.compile(r"^transfer\s+(\S+)\s+(\S+)\s*$", re.M)
+CLOCKED_WINDOW = 4.4e-6
 
 
 class PlotError(Exception):
@@ -110,39 +111,27 @@ def plot_transfer(folder, out):
     plt.close(fig)
 
 
-def wake_deck(deck):
-    """The wake deck with its waves written out after the transient."""
-    lines = deck.splitlines()
-    tran = [index for index, line in enumerate(lines) if line.strip().startswith("tran ")]
-    if len(tran) != 1:
-        raise PlotError("the wake deck must hold one tran line")
-    lines.insert(tran[0] + 1, "wrdata wake_wave.dat v(xch.outp) v(xch.outn) v(xch.vbn) v(vcm)")
-    return "\n".join(lines) + "\n"
-
-
-def plot_wake(run, work, out):
-    run, work = Path(run), Path(work)
-    for name in ("run.sp", "cells.spice"):
-        if not (run / name).is_file():
-            raise PlotError(f"{run / name} is missing")
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "cells.spice").write_text((run / "cells.spice").read_text())
-    (work / "run.sp").write_text(wake_deck((run / "run.sp").read_text()))
-    (work / ".spiceinit").write_text(SPICEINIT)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=3600)
-    (work / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise PlotError(f"ngspice exited {done.returncode} in {work}")
-    wave = read_table(work / "wake_wave.dat", ["time", "outp", "outn", "vbn", "vcm"])
+def plot_wake(run, out):
+    run = Path(run)
+    log = run / "run.log"
+    if not log.is_file():
+        raise PlotError(f"{log} is missing")
+    timing = read_timing(log.read_text())
+    wave = read_waves(run / "wake.dat")
+    figures, _ = measure(timing, wave)
+    shown = wave["time"] <= CLOCKED_WINDOW
 
     plt, fig, axis = figure(5.0, 4.2)
-    time = wave["time"] * 1e6
-    axis.plot(time, (wave["outp"] - wave["outn"]) * 1e3, label="OUTP - OUTN")
-    axis.plot(time, ((wave["outp"] + wave["outn"]) / 2 - wave["vcm"]) * 1e3, label="common mode - VCM")
+    time = wave["time"][shown] * 1e6
+    vd, = axis.plot(time, wave["vd"][shown] * 1e3, label="OUTP - OUTN")
+    cm, = axis.plot(time, wave["cm"][shown] * 1e3, label="common mode - VCM")
+    settled = (figures["vd_band_low_mv"] + figures["vd_band_high_mv"]) / 2
+    axis.axhline(settled, color=vd.get_color(), linestyle=":", linewidth=1)
+    axis.axhline(figures["cm_end_mv"], color=cm.get_color(), linestyle=":", linewidth=1)
     axis.set_ylim(-200, 200)
     axis.set_xlabel("Time (us), PD falls at 0.3 us")
     axis.set_ylabel("mV")
-    axis.set_title("Wake-up at tt, extracted core")
+    axis.set_title("Wake-up at tt, extracted core\ndotted: settled levels", fontsize=11)
     axis.legend(loc="lower right")
     fig.tight_layout()
     fig.savefig(out)
@@ -154,18 +143,17 @@ def main(argv=None):
     parser.add_argument("plot", choices=["enc", "wake", "transfer"])
     parser.add_argument("source", type=Path, help="the run folder the plot reads")
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--work", type=Path, default=Path("build/plots"))
     args = parser.parse_args(argv)
     if args.plot == "enc":
         plot_enc(args.source, args.out)
     elif args.plot == "transfer":
         plot_transfer(args.source, args.out)
     else:
-        plot_wake(args.source, args.work / "wake", args.out)
+        plot_wake(args.source, args.out)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (PlotError, SpiceError, OSError, ValueError) as error:
+    except (PlotError, SpiceError, MeasureError, OSError, ValueError) as error:
         sys.exit(f"plots: {error}")

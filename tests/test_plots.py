@@ -1,9 +1,15 @@
-"""Readers of the datasheet plots: the ENC sweep, the model transfer and the wake deck edit."""
+"""Readers of the datasheet plots: the ENC sweep, the model transfer and the wake run."""
+
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lerix.plots import PlotError, enc_points, strip_capacitance, transfer_points, wake_deck
+from lerix.measure import MeasureError
+from lerix.plots import PlotError, enc_points, plot_wake, strip_capacitance, transfer_points
+
+CASES = Path(__file__).parent / "cases"
 
 
 def sweep(folder, table):
@@ -56,9 +62,26 @@ def test_transfer_points_fail_on_garbled_logs(text):
         transfer_points(text)
 
 
-def test_wake_deck_writes_the_waves_after_the_transient():
-    deck = wake_deck("title\n.control\ntran 0.5n 4.4u\nlet vd = 1\n.endc\n")
-    lines = deck.splitlines()
-    assert lines[lines.index("tran 0.5n 4.4u") + 1].startswith("wrdata wake_wave.dat")
-    with pytest.raises(PlotError):
-        wake_deck("title\n.control\n.endc\n")
+def wake_run(folder, end=200e-6):
+    shutil.copy(CASES / "wake_ok.log", folder / "run.log")
+    time = np.concatenate([np.arange(0, 4.5e-6, 1e-9), np.arange(4.5e-6, end + 1e-12, 100e-9)])
+    after = np.clip(time - 305e-9, 0, None)
+    vd = np.where(time < 305e-9, 0, -0.38 * np.exp(-after / 140e-9))
+    cm = 2e-3 + np.where(time < 305e-9, 0, 0.15 * np.exp(-after / 80e-9))
+    vbn = np.where(time < 301e-9, 0, 0.75)
+    np.savetxt(folder / "wake.dat", np.column_stack([time, vd, time, cm, time, vbn]), fmt="%.10e")
+
+
+def test_wake_plot_from_the_run_folder(tmp_path):
+    wake_run(tmp_path)
+    plot_wake(tmp_path, tmp_path / "wake.png")
+    assert (tmp_path / "wake.png").stat().st_size > 1000
+
+
+def test_wake_plot_fails_without_its_log_or_a_settled_level(tmp_path):
+    with pytest.raises(PlotError, match="run.log"):
+        plot_wake(tmp_path, tmp_path / "wake.png")
+    wake_run(tmp_path, end=10e-6)
+    with pytest.raises(MeasureError):
+        plot_wake(tmp_path, tmp_path / "wake.png")
+    assert not (tmp_path / "wake.png").exists()

@@ -63,10 +63,11 @@ XMprr32 IPR IPR prs prs sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 
 
 * Pseudo-resistors and their IS switches
 * The switch opens with IS, so nothing decays on C1 while a cell is re-read. It sits on the output
-* side, and a second switch shorts the resistor to the input while it is open: its nodes then hold
-* no memory of the re-read step to dump into the input when it closes. The wells sit on VCM, the
-* resistor's DC level, because on the output their channel and junction capacitance would sit
-* across C1.
+* side, and while it is open every node of the resistor is shorted to the input, so the string
+* holds no memory of the re-read or of the wake-up hold to leak into the input once it closes. The
+* units alone can't clear their inner nodes: with IPR high after the wake-up they are tens of GOhm
+* and left the nodes 180 mV off for microseconds. The wells sit on VCM, the resistor's DC level,
+* because on the output their channel and junction capacitance would sit across C1.
 XMprp1 prp IPR prp1 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMprp2 prp1 IPR prp2 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMprp3 prp2 IPR prp3 VCM sky130_fd_pr__pfet_01v8_lvt W=0.8 L=3 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -79,6 +80,18 @@ XMpsp OUTP isg prp VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=
 XMpsn OUTN isg prn VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpxp prp isb INN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpxn prn isb INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpx1p prp1 isb INN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; least channel charge, the inner nodes pass some of it to the input
+XMpx2p prp2 isb INN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpx3p prp3 isb INN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpx1n prn1 isb INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpx2n prn2 isb INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpx3n prn3 isb INP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpy1p prp1 isg INN VCM sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; the complement cancels the NMOS gate's edge and part of its charge
+XMpy2p prp2 isg INN VCM sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpy3p prp3 isg INN VCM sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpy1n prn1 isg INP VCM sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpy2n prn2 isg INP VCM sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpy3n prn3 isg INP VCM sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Power-down hold
 * With the OTA off, each output is held at VCM and, through RS, its input. IPR is pulled to VSSA

@@ -87,6 +87,18 @@ array set dev {
   Xfb.XMpsn     {nfet_01v8      0.42  0.5  1   {OUTN isg prn VSSA}}
   Xfb.XMpxp     {nfet_01v8      0.42  0.5  1   {prp isb INN VSSA}}
   Xfb.XMpxn     {nfet_01v8      0.42  0.5  1   {prn isb INP VSSA}}
+  Xfb.XMpx1p    {nfet_01v8      0.42  0.15 1   {prp1 isb INN VSSA}}
+  Xfb.XMpx2p    {nfet_01v8      0.42  0.15 1   {prp2 isb INN VSSA}}
+  Xfb.XMpx3p    {nfet_01v8      0.42  0.15 1   {prp3 isb INN VSSA}}
+  Xfb.XMpx1n    {nfet_01v8      0.42  0.15 1   {prn1 isb INP VSSA}}
+  Xfb.XMpx2n    {nfet_01v8      0.42  0.15 1   {prn2 isb INP VSSA}}
+  Xfb.XMpx3n    {nfet_01v8      0.42  0.15 1   {prn3 isb INP VSSA}}
+  Xfb.XMpy1p    {pfet_01v8      0.42  0.15 1   {prp1 isg INN VCM}}
+  Xfb.XMpy2p    {pfet_01v8      0.42  0.15 1   {prp2 isg INN VCM}}
+  Xfb.XMpy3p    {pfet_01v8      0.42  0.15 1   {prp3 isg INN VCM}}
+  Xfb.XMpy1n    {pfet_01v8      0.42  0.15 1   {prn1 isg INP VCM}}
+  Xfb.XMpy2n    {pfet_01v8      0.42  0.15 1   {prn2 isg INP VCM}}
+  Xfb.XMpy3n    {pfet_01v8      0.42  0.15 1   {prn3 isg INP VCM}}
   Xfb.XMhp      {nfet_01v8      0.42  1    1   {OUTP pdg VCM VSSA}}
   Xfb.XMhn      {nfet_01v8      0.42  1    1   {OUTN pdg VCM VSSA}}
   Xfb.XMhr      {nfet_01v8      0.42  1    1   {IPR pdg VSSA VSSA}}
@@ -132,7 +144,9 @@ set rows {
     Xfb.XMr1p Xfb.XMr3p Xfb.XMr1n Xfb.XMr3n Xfb.XMr2p Xfb.XMr2n Xfb.XMs1p Xfb.XMs1n Xfb.XMs2p Xfb.XMs2n
     Xfb.XMd1p Xfb.XMd1n Xfb.XMd2p Xfb.XMd2n Xfb.XMprr/4 Xfb.XMprr/4}
   {Xfb.XMc2pn Xfb.XMpxp Xfb.XMpsp Xfb.XMprp1 Xfb.XMprp2 Xfb.XMprp3 Xfb.XMprp4
-    Xfb.XMc2nn Xfb.XMpxn Xfb.XMpsn Xfb.XMprn1 Xfb.XMprn2 Xfb.XMprn3 Xfb.XMprn4 Xfb.XMc2pp Xfb.XMc2np}
+    Xfb.XMpx1p Xfb.XMpx2p Xfb.XMpx3p Xfb.XMpy1p Xfb.XMpy2p Xfb.XMpy3p
+    Xfb.XMc2nn Xfb.XMpxn Xfb.XMpsn Xfb.XMprn1 Xfb.XMprn2 Xfb.XMprn3 Xfb.XMprn4
+    Xfb.XMpx1n Xfb.XMpx2n Xfb.XMpx3n Xfb.XMpy1n Xfb.XMpy2n Xfb.XMpy3n Xfb.XMc2pp Xfb.XMc2np}
   {Xfb.XMrpn Xfb.XMrpp Xfb.XMrnp Xfb.XMrnn Xfb.XMsp Xfb.XMsn Xfb.XMhp Xfb.XMhn Xfb.XMhr Xfb.XMhs
     Xfb.XMprr/4 Xfb.XMprr/4}
   {Xota.XRfn1 Xota.XRfn2 Xota.XRsn1 Xota.XRsn2 Xota.XRsn3 Xota.XRsn4 Xota.XRsn5 Xota.XRsn6
@@ -160,10 +174,11 @@ set ports {INP INN OTAP OTAN OUTP OUTN VCM PD IS CS RS SOFT VBP VBN VCASP VCASN 
 # of a pair sees its partner's neighbours. prn and prp, which sit at the inputs while writing, run
 # beside them; VDDA and VSSA shield the inputs from the outputs; c2p and c2n, which follow the
 # outputs while C2 is out, run beside the outputs, away from the inputs. IPR, the pseudo-resistors'
-# gate, has no partner and runs between the inputs, where it sees both halves alike.
-set order {IS CS RS SOFT PD isg isb csg csb rsg rsb rsm sfg sfb pdg pdb cmx slow rd rd1 rx rx1 tail
+# gate, has no partner. It settles for microseconds after the wake-up, so it runs first, beside
+# the row: both halves of every pair then cross it alike, and its own exits are short.
+set order {IPR IS CS RS SOFT PD isg isb csg csb rsg rsb rsm sfg sfb pdg pdb cmx slow rd rd1 rx rx1 tail
   cmfb VBP prs VCM VCASP VDDD
-  ct1b ct1a rsp rfp pp fp dp OTAP c2p OUTP VDDA prn prn1 prn2 prn3 INP IPR INN prp3 prp2 prp1 prp VSSA
+  ct1b ct1a rsp rfp pp fp dp OTAP c2p OUTP VDDA prn prn1 prn2 prn3 INP INN prp3 prp2 prp1 prp VSSA
   OUTN c2n OTAN dn fn pn rfn rsn ct2a ct2b VSSD VCASN VBN}
 set mirror {INP INN OUTP OUTN OTAP OTAN dp dn fp fn pp pn rfp rfn rsp rsn ct1a ct2a ct1b ct2b prp prn
   prp1 prn1 prp2 prn2 prp3 prn3 c2p c2n}
@@ -400,8 +415,8 @@ foreach row $rows {
 set span [dict create]
 foreach ch $chans {
   lassign $ch tracks terms xend
-  # Shields run the width of the channel
-  foreach sh $shields {if {[dict exists $tracks $sh]} {dict lappend span "[dict get $tracks $sh] $sh" 0.0 [- $xend $gap]}}
+  # Shields and IPR run the width of the channel, so every exit of either half crosses IPR
+  foreach sh [concat $shields IPR] {if {[dict exists $tracks $sh]} {dict lappend span "[dict get $tracks $sh] $sh" 0.0 [- $xend $gap]}}
   foreach t $terms {
     lassign $t net tx ty layer
     set yt [dict get $tracks $net]

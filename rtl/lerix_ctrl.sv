@@ -5,8 +5,11 @@
 // the core in hard reset and clamps every cell to VCM until a synchronised release, then waits
 // NWAKE BX and runs the same soft-reset steps that end a re-read.
 
+// The wake-up wait is 14 BX so that the common mode, still recovering from the windup while the
+// biases come up, is back at its own level when RS opens. The inputs keep whatever common mode RS
+// leaves them, and the pseudo-resistors turn that difference into a differential offset.
 module lerix_ctrl #(
-    parameter int NWAKE = 10
+    parameter int NWAKE = 14
 ) (
     input  logic        CLK,
     input  logic        RST_N,

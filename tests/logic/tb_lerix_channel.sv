@@ -15,7 +15,7 @@ module tb_lerix_channel;
   localparam real T_WAKE = 0.5e-6;
   localparam int SEED = 11;
 
-  localparam int NWAKE = 10;
+  localparam int NWAKE = 14;
   localparam real BX = 96.15;
   localparam real HIT_DELAY = 20.0;
   localparam real CHECK_DELAY = 40.0;

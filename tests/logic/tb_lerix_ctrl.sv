@@ -3,7 +3,7 @@
 
 module tb_lerix_ctrl;
 
-  localparam int NWAKE = 10;
+  localparam int NWAKE = 14;
   localparam real HALF_PERIOD = 48.075;
   localparam int HISTORY = 4096;
 

@@ -3,7 +3,7 @@
 
 module tb_lerix_reset;
 
-  localparam int NWAKE = 10;
+  localparam int NWAKE = 14;
   localparam real BX = 96.15;
   localparam real SETTLE = 1.0;
   localparam real MAX_TIME = 200.0e3;

@@ -381,3 +381,9 @@ unless they say otherwise.
        tt every write edge moves the common mode by at most 2.08 mV, and it is flat again by the
        end of the BX.
      - The project's rows ``cm_write_step`` and ``wake_cm_spread``.
+   * - F28
+     - Under mismatch the output drifted up to 4 mV after the wake-up, and the bench took its last
+       sample as the settled level.
+     - blocking
+     - String nodes shorted in reset, symmetric IS and IPR wiring, 14-BX wait.
+     - ``wake`` and ``wake_mismatch`` against the settled level.

@@ -175,11 +175,12 @@ set ports {INP INN OTAP OTAN OUTP OUTN VCM PD IS CS RS SOFT VBP VBN VCASP VCASN 
 # beside them; VDDA and VSSA shield the inputs from the outputs; c2p and c2n, which follow the
 # outputs while C2 is out, run beside the outputs, away from the inputs. IPR, the pseudo-resistors'
 # gate, has no partner. It settles for microseconds after the wake-up, so it runs first, beside
-# the row: both halves of every pair then cross it alike, and its own exits are short.
-set order {IPR IS CS RS SOFT PD isg isb csg csb rsg rsb rsm sfg sfb pdg pdb cmx slow rd rd1 rx rx1 tail
-  cmfb VBP prs VCM VCASP VDDD
+# the row: both halves of every pair then cross it alike, and its own exits are short. VCM and VSSD
+# keep it clear of the drivers' tracks, whose edges would kick it.
+set order {IPR VCM VSSD IS CS RS SOFT PD isg isb csg csb rsg rsb rsm sfg sfb pdg pdb cmx slow rd rd1 rx rx1 tail
+  cmfb VBP prs VCASP VDDD
   ct1b ct1a rsp rfp pp fp dp OTAP c2p OUTP VDDA prn prn1 prn2 prn3 INP INN prp3 prp2 prp1 prp VSSA
-  OUTN c2n OTAN dn fn pn rfn rsn ct2a ct2b VSSD VCASN VBN}
+  OUTN c2n OTAN dn fn pn rfn rsn ct2a ct2b VCASN VBN}
 set mirror {INP INN OUTP OUTN OTAP OTAN dp dn fp fn pp pn rfp rfn rsp rsn ct1a ct2a ct1b ct2b prp prn
   prp1 prn1 prp2 prn2 prp3 prn3 c2p c2n}
 # A driver's two outputs switch in opposite directions, so a track that crosses both of them

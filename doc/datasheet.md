@@ -68,8 +68,8 @@ Otherwise the re-read takes 12 BX (1.15 us of dead time):
 | 8 | RS opens, the soft reset and the bus clamp close |
 | 12 | the soft reset and the bus clamp open, writing resumes, BUSY falls |
 
-VALID rises 6 BX after the trigger edge, and the held level stays on AOUTP - AOUTN until the next
-accepted trigger. The step is measured against the latch's own baseline, so the pedestal is the
+VALID rises 5 BX after the trigger edge, at the start of BX 6, and the held level stays on
+AOUTP - AOUTN until the next accepted trigger. The step is measured against the latch's own baseline, so the pedestal is the
 empty-sample step (a few mV, untrimmed).
 
 **High range.** With HIRANGE high, C2 is in parallel with C1 while writing and is taken out for the

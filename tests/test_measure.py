@@ -1,6 +1,4 @@
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from posthelper import figures, run_post_script  # noqa: E402
 from lerix.measure import (MeasureError, control_edges, edges, fit_line,  # noqa: E402
                            reread_steps, window_average, worst_residual)
 
@@ -133,17 +132,9 @@ def test_residual_with_zero_gain_fails():
 # Post script of the channel bench
 
 def run_post(folder, log="channel_ok.log", steps=None):
-    if log:
-        shutil.copy(CASES / log, folder / "run.log")
     if steps is not None:
         write_dat(folder / "channel.dat", *channel_waveforms(steps))
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches/channel_post.py")], env=environment,
-                          capture_output=True, text=True, cwd=ROOT, timeout=60)
-
-
-def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+    return run_post_script("benches/channel_post.py", folder, log)
 
 
 def test_post_reports_pattern_error(tmp_path):

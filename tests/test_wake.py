@@ -1,6 +1,4 @@
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from posthelper import figures, run_post_script  # noqa: E402
 from lerix.measure import MeasureError  # noqa: E402
 from lerix.spice import SpiceError  # noqa: E402
 from lerix.wake import (Timing, last_crossing, last_out, measure, read_timing,  # noqa: E402
@@ -170,17 +169,9 @@ def write_dat(path, table):
 
 
 def run_post(folder, log="wake_ok.log", table=None):
-    if log:
-        shutil.copy(CASES / log, folder / "run.log")
     if table is not None:
         write_dat(folder / "wake.dat", table)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches/wake_post.py")], env=environment,
-                          capture_output=True, text=True, cwd=ROOT, timeout=60)
-
-
-def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+    return run_post_script("benches/wake_post.py", folder, log)
 
 
 def test_post_reports_the_wake_figure(tmp_path):

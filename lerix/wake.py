@@ -73,7 +73,7 @@ def window(time, signal, start, stop):
     return np.interp(np.concatenate([[start], time[inside], [stop]]), time, signal)
 
 
-def settled_band(time, signal, span=FIT_SPAN, tau=TAU_BOUND, limit=BAND_LIMIT):
+def settled_band(time, signal, span=FIT_SPAN, tau=TAU_BOUND):
     """End value and end value plus the drift over tau, between which the settled level lies.
 
     The slope is fitted over the last span of the data. Any motion left there that is an
@@ -86,12 +86,7 @@ def settled_band(time, signal, span=FIT_SPAN, tau=TAU_BOUND, limit=BAND_LIMIT):
     if np.count_nonzero(inside) < 3 or np.ptp(time[inside]) <= 0:
         raise MeasureError("the fit of the tail has fewer than three time points")
     slope = np.polyfit(time[inside] - time[-1], signal[inside], 1)[0]
-    band = (signal[-1], signal[-1] + slope * tau)
-    width = abs(band[1] - band[0])
-    if width > limit:
-        raise MeasureError(f"the tail still moves {slope:.4g} mV/ms, so its settled level is known "
-                           f"only to {width * 1e3:.4g} mV (at most {limit * 1e3:.4g} mV)")
-    return band
+    return (signal[-1], signal[-1] + slope * tau)
 
 
 def worst_distance(values, band):
@@ -144,8 +139,11 @@ def measure(timing, waves):
         "cm_swing_mv": (cm_high - cm_settled) * 1e3,
     }
 
-    # Pulled back from both imbalances, near VCM at the end, and out at least once
+    # A settled level, pulled back from both imbalances, near VCM at the end, and out at least once
     withheld = []
+    if not figures["vd_band_mv"] <= BAND_LIMIT * 1e3:
+        withheld.append(f"the tail still moves, so its settled level is known only to "
+                        f"{figures['vd_band_mv']:.4g} mV (at most {BAND_LIMIT * 1e3:.4g} mV)")
     if not figures["vd_swing_mv"] > VD_PULLED * 1e3:
         withheld.append(f"the differential output came back by only {figures['vd_swing_mv']:.4g} mV")
     if not figures["cm_swing_mv"] > CM_PULLED * 1e3:

@@ -96,10 +96,14 @@ def test_common_mode_out_of_its_band():
     assert last_out(instants, [0, 0, 0], [8e-3, -7e-3, 3e-3], (0, 0), -1e-3) == 2e-6
 
 
-def test_tail_too_short_raises():
+def test_tail_too_short_gives_no_figure():
+    # The line fitted over 20 to 40 us takes the drift's slope near 30 us, 0.018 mV/us, so the
+    # band over 100 us is 1.8 mV
     time = grid(40e-6)
-    with pytest.raises(MeasureError, match="settled level"):
-        measure(TIMING, waves(time, settle(time) + drift(time)))
+    figures, withheld = measure(TIMING, waves(time, settle(time) + drift(time)))
+    assert "wake_us" not in figures
+    assert any("settled level" in reason for reason in withheld)
+    assert figures["vd_band_mv"] == pytest.approx(1.24 * np.exp(-(30e-6 - 5.03e-6) / 32e-6) / 32e-6 * 100e-6, rel=0.05)
 
 
 def test_tail_shorter_than_the_fit_after_the_clock_raises():

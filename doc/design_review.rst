@@ -318,8 +318,8 @@ unless they say otherwise.
        or the controller is not yet awake, with IS open. The word lines open at the first edge
        after the release, and the clamp holds the bus alone through the wake-up and each soft
        reset and opens as IS closes (doc/notes/pipeline-wake-clamp.md). Write edges now move the
-       common mode by 2.08 mV at tt, and the wake-up over mismatch takes at most 1.956 us at
-       ss_cold (clean-clone CI run).
+       common mode by 2.09 mV at tt, and the wake-up over mismatch takes at most 1.282 us at
+       tt and ss_cold (clean-clone CI run).
      - ``wake`` and ``wake_mismatch`` at tt and ss_cold with the cells started apart; the
        project's row ``cm_write_step`` (typ, at most 10 mV); ``tests/logic/tb_lerix_ctrl.sv``
        (clamp and word lines in power-down and at the release).
@@ -330,7 +330,7 @@ unless they say otherwise.
      - The CS driver's csg track stopped in the middle of the C2-switch and pseudo-resistor row
        while csb ran on, so the N string's inner nodes crossed csb alone and took about 0.24 fC
        at each CS edge, which leaked into INP over microseconds. Both tracks of each driver now
-       run equally far (doc/notes/hirange-residue.md), 0.003 fC at tt in the clean-clone CI run. A smaller effect of about
+       run equally far (doc/notes/hirange-residue.md), 0.025 fC at tt in the clean-clone CI run. A smaller effect of about
        0.1 fC remains, not traced.
      - ``hirange_memory`` on the extracted core.
    * - F14
@@ -340,7 +340,7 @@ unless they say otherwise.
      - Traced to the CMFB diode and the VCM-side tails, whose offsets reached the output about 3.5
        times larger through the degenerated pairs. The CMFB runs at twice the current with
        5.5 kOhm between the split tails, and a quarter of each sink is fast, so the light-load
-       crossing stays where it was (doc/notes/cm-offset-mismatch.md). Sigma is 5.11 mV at tt and 5.31 mV at ss_cold in the
+       crossing stays where it was (doc/notes/cm-offset-mismatch.md). Sigma is 2.60 mV at tt and 2.76 mV at ss_cold in the
        clean-clone CI run.
      - The project's row ``wake_cm_spread`` (sigma of the wake bench's final common mode over ten
        samples at tt and ss_cold, at most 7.5 mV); ``stability_cm`` at every corner.
@@ -356,7 +356,7 @@ unless they say otherwise.
        come within 3 mV of VCM, against 300 ns of power-down in the benches.
      - blocking
      - The clamp is 0.71 kOhm at ss_cold (0.35 kOhm at ff_hot), so a plate at a rail is within
-       1 mV in under 0.2 us. Power-down current and droop hold (0.042 uA and 1.26 e at ff_hot).
+       1 mV in under 0.2 us. Power-down current and droop hold (0.042 uA and 1.25 e at ff_hot).
      - ``wake`` with 300 ns of power-down; ``powerdown`` and ``droop`` at ff_hot.
    * - F17
      - The wake bench injected its imbalance while the cells still hung on the outputs, so it
@@ -378,7 +378,7 @@ unless they say otherwise.
        to the output's own offset from VCM.
      - minor
      - F14 narrows that offset. Clearing to the output's settled level instead was not taken. At
-       tt every write edge moves the common mode by at most 2.08 mV, and it is flat again by the
+       tt every write edge moves the common mode by at most 2.09 mV, and it is flat again by the
        end of the BX.
      - The project's rows ``cm_write_step`` and ``wake_cm_spread``.
    * - F28

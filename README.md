@@ -21,57 +21,65 @@ lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR CLAMP W
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` (37 min 44 s on 8 cores), which runs
+The figures below come from a clean-clone run of `.ci/run` (39 min 27 s on 8 cores, 237 CPU-min), which runs
 `signoff run` on signoff/lerix.toml and signoff/lerix_core.toml with the drawn core simulated from
 its own extraction (Magic's netlist less the MIM plate term, see below). lerix_bias, lerix_latch and
 lerix_cell are simulated from their schematics. Worst is the value nearest the limit over the row's
 corners (and mismatch samples where it has them), and the margin is its distance from the limit.
-That run ended SIGNOFF PASS on both configurations, with `signoff/pending` empty, and every planted
-fault of both configurations (seven and one) was caught. The datasheet,
+That run ended SIGNOFF PASS on both configurations, and every planted fault of both
+configurations (seven and one) was caught. `signoff/pending` then held no unmet row, only the
+three blocks not drawn yet (lerix_pipeline, lerix_latch and lerix_bias, run from their schematics). The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| Whole circuit: 4 fC written and re-read, differential output step | 22.4 to 31.6 mV | 25.12 mV | tt | 12% | extracted core |
-| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 fC | 0.132 fC | ss_cold | 67% | extracted core |
-| Active power, all transistor supplies | at most 1.5 mW | 1.446 mW | tt | 3.6% | extracted core |
-| ENC with a 10 pF strip, estimate | at most 2000 e | 1557 e | tt, 85 C (1408 e at 27 C) | 22% | extracted core |
-| ENC with a 10 pF strip, stretch | at most 1500 e | 1557 e | tt, 85 C | missed (stretch) | extracted core |
-| Preamplifier 10 to 90% rise for 4 fC | at most 50 ns | 42.57 ns | ss_cold | 15% | extracted core |
-| Re-read gain, differential | 5.6 to 7.9 mV/fC | 5.810 mV/fC | ss_cold (7.541 at ff_hot) | 3.7% | extracted core |
-| Re-read gain over 10 mismatch samples | 5.6 to 7.9 mV/fC | 6.821 mV/fC | tt, sample 4 | 14% | extracted core |
-| Stored-sample droop, input-referred | at most 1000 e | 1.26 e | ff_hot | 99% | extracted core |
-| Stored-sample droop over 10 mismatch samples | at most 1000 e | 1.27 e | ff_hot | 99% | extracted core |
-| Wake-up to within 1 mV of the settled differential output | at most 2 us | 1.379 us | ss_cold | 31% | extracted core |
-| Wake-up over 10 mismatch samples, tt and ss_cold | at most 2 us | 1.956 us | ss_cold, sample 10 (tt: 1.282 us) | 2.2% | extracted core |
+| Whole circuit: 4 fC written and re-read, differential output step | 22.4 to 31.6 mV | 26.74 mV | tt | 15% | extracted core |
+| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 fC | 0.0595 fC | ss_cold | 85% | extracted core |
+| Active power of the channel, transistor supplies (controller apart: 96.4 uW, routed netlist; 1.543 mW in all) | at most 1.5 mW | 1.446 mW | tt | 3.6% | extracted core |
+| ENC with a 10 pF strip, estimate | at most 2000 e | 1551 e | tt, 85 C (1409 e at 27 C) | 22% | extracted core |
+| ENC with a 10 pF strip, stretch | at most 1500 e | 1551 e | tt, 85 C | missed (stretch) | extracted core |
+| Preamplifier 10 to 90% rise for 4 fC | at most 50 ns | 42.78 ns | ss_cold | 14% | extracted core |
+| Re-read gain, differential | 5.6 to 7.9 mV/fC | 5.824 mV/fC | ss_cold (7.561 at ff_hot) | 4.0% | extracted core |
+| Re-read gain over 10 mismatch samples | 5.6 to 7.9 mV/fC | 6.832 mV/fC | tt, sample 10 | 14% | extracted core |
+| Stored-sample droop, input-referred | at most 1000 e | 1.25 e | ff_hot | 99% | extracted core |
+| Stored-sample droop over 10 mismatch samples | at most 1000 e | 1.28 e | ff_hot | 99% | extracted core |
+| Wake-up to within 1 mV of the settled differential output | at most 2 us | 1.186 us | tt and ss_cold (1.090 at ff_hot) | 41% | extracted core |
+| Wake-up over 10 mismatch samples, tt and ss_cold | at most 2 us | 1.282 us | tt and ss_cold, seven samples | 36% | extracted core |
 | Analog power-down current, clock stopped | at most 2 uA | 0.042 uA | ff_hot | 98% | extracted core |
-| Preamplifier loop phase margin, every switch state | at least 60 deg | 66.11 deg | tt | 10% | extracted core |
-| Common-mode loop phase margin, every switch state | at least 45 deg | 49.75 deg | ss_cold | 11% | extracted core |
+| Preamplifier loop phase margin, every switch state | at least 60 deg | 66.23 deg | tt | 10% | extracted core |
+| Common-mode loop phase margin, every switch state | at least 45 deg | 50.55 deg | ss_cold | 12% | extracted core |
 | Bias reference start, after power-up and power-down | at most 1 us | 0.017 us | ss_cold | 98% | schematic bias |
-| Model re-read gain against the transistors | at most 3% | 0.37% | ss_cold (0.35% tt, 0.19% ff_hot) | 88% | model against the extracted core |
-| Nonlinearity over ±20 fC on the model, stretch | at most 1% | 0.005% | tt | 99% | model |
+| Model re-read gain against the transistors | at most 3% | 0.53% | ff_hot (0.45% tt, 0.16% ss_cold) | 82% | model against the extracted core |
+| Nonlinearity over ±20 fC on the model, stretch | at most 1% | 0.004% | tt | 99% | model |
 | Controller bench around the model, failures | 0 | 0 | | | RTL and model, Icarus |
 | Controller reset test, unknown outputs | 0 | 0 | | | RTL, Icarus |
 | Controller route violations | 0 | 0 | | | routed netlist |
-| Controller setup slack, slow and fast, 5% derate | at least 0 ns | 8.838 ns | slow | | routed netlist |
-| Controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.086 ns | fast | | routed netlist |
-| Pseudo-resistor R.C1 (own row) | 10 to 50 us | 39.02 us | ss_cold (13.08 at ff_hot) | 22% | extracted core |
-| High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.003 fC | tt | 99% | extracted core |
+| Controller setup slack, slow and fast, 5% derate | at least 0 ns | 8.779 ns | slow | | routed netlist |
+| Controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | fast | | routed netlist |
+| Pseudo-resistor R.C1 (own row) | 10 to 50 us | 39.22 us | ss_cold (13.16 at ff_hot) | 22% | extracted core |
+| High range: empty sample after a 20 fC re-read (own row) | at most 0.4 fC | 0.025 fC | tt | 94% | extracted core |
 | Output common mode before writing resumes, typ (own row) | at most 5 mV | 0.05 mV | tt | 99% | extracted core |
-| Output common mode before writing resumes, pattern (own row) | at most 5 mV | 0.07 mV | ss_cold | 99% | extracted core |
-| Output common mode move at each write edge, typ (own row) | at most 10 mV | 2.08 mV | tt | 79% | extracted core |
-| Output common mode at the end of the wake bench, sigma over 10 mismatch samples (own row) | at most 7.5 mV | 5.31 mV | ss_cold (5.11 at tt) | 29% | extracted core |
+| Output common mode before writing resumes, pattern (own row) | at most 5 mV | 0.08 mV | ss_cold | 98% | extracted core |
+| Output common mode move at each write edge, typ (own row) | at most 10 mV | 2.09 mV | tt | 79% | extracted core |
+| Output common mode at the end of the wake bench, sigma over 10 mismatch samples (own row) | at most 7.5 mV | 2.76 mV | ss_cold (2.60 at tt) | 63% | extracted core |
 
 signoff names every netlist "schematic" in its figure table; the core in those benches is the
 extracted one, as lerix.toml lists it with its layout. Every bench of the whole channel starts the
 cells' plates apart by .ic (P plates low, N plates high), where a long power-down could have left
 them, and the pipeline's bus clamp clears them before writing starts
-(doc/notes/pipeline-wake-clamp.md). Three rows have little margin. The wake-up over mismatch at
-ss_cold is set in its slowest sample by the pseudo-resistors taking the differential output from
-the level the soft reset leaves toward the one the OTA's offset sets at DC (R·C1 of 39 us), a ramp
-of about 0.05 mV a BX. Active power rose from 1.376 to 1.446 mW when the common-mode feedback
-was doubled in current to narrow the output common mode under mismatch (doc/notes/cm-offset-mismatch.md). The
-controller's hold slack is 0.086 ns at the fast corner.
+(doc/notes/pipeline-wake-clamp.md). While IS is open every node of the pseudo-resistor strings is
+shorted to its input, and the controller waits 14 BX after PD falls before RS opens, so writing
+resumes with the output where the pseudo-resistors hold it (doc/notes/wake-drift.md). The wake
+bench judges the output against the level where a 200 us tail in the write state settles. Over
+30 mismatch samples (`signoff sim signoff/lerix.toml wake --corner ss_cold --samples 30`, and
+the same at tt) the wake-up takes at most 1.475 us at ss_cold and 1.282 us at tt, and every
+sample from 2 us on stays within 0.76 mV (ss_cold) and 0.81 mV (tt) of its settled level. Three
+rows need care. Active power rose from 1.376 to 1.446 mW when the common-mode feedback was doubled in
+current to narrow the output common mode under mismatch (doc/notes/cm-offset-mismatch.md). The
+re-read gain at ss_cold is 4.0% above its lower limit (doc/notes/core-extracted-gain.md). The
+common-mode spread row is the sigma of ten samples, whose draw changes with the drawn core's
+device order: the same seeds gave 8.61 mV on one netlist of the change and 2.76 mV on the drawn
+one, against 4.04 mV over 200 seeds of an operating-point deck (doc/notes/wake-drift.md).
 
 ## Model and logic
 
@@ -82,8 +90,8 @@ the cell alone for its capacitance and leakage; the latch and follower over +-20
 bias for the output bound and the wake-up; the noise estimate for the ENC), runs the model with the
 controller in Icarus, and compares its re-read gain with a transistor re-read of the same pattern
 on the extracted core (doc/notes/model-bench.md). The planted fault pipeline_reread_uncrossed, the
-pipeline's re-read switches wired uncrossed, takes the transistor gain to -6.76 mV/fC while the
-model's blocks are untouched, and fails the row with 199.3 to 200.5% at the three corners in the CI run.
+pipeline's re-read switches wired uncrossed, takes the transistor gain to -6.68 mV/fC at tt while the
+model's blocks are untouched, and fails the row with 199.65 to 200.33% at the three corners in the CI run.
 
 The logic bench (`make logic`) runs lerix_ctrl with the model as the channel in Icarus: every LAT
 from 1 to 31, back-to-back triggers, triggers while BUSY, on invalid cells and in power-down, the
@@ -95,7 +103,8 @@ one BX too old) fails the bench with 192 failed checks.
 ## Crossings
 
 Each block's shortest bench was run once outside CI at the seven crossings
-(`make crossings`, on the extracted core). Every figure is within its row's limit there. The
+(`make crossings`, on the extracted core before the pseudo-resistor strings' reset gates and the
+IPR track moved; it was not rerun on the present core). Every figure is within its row's limit there. The
 tightest are the differential margin, 62.77 deg at ss, 85 C, 1.62 V with res and cap high, the
 common-mode margin, 47.34 deg at ss, -30 C, 1.62 V with res and cap low, and the re-read gain,
 5.788 mV/fC at ff, 85 C, 1.98 V with res and cap high (doc/notes/crossings.md). The first run on
@@ -113,15 +122,15 @@ run, all on the extracted core.
 |---|---|
 | Size | 207.6 x 269.7 um, lerix_core.area_um2 55986 |
 | DRC | no violation |
-| LVS | 146 devices and 21 ports match |
+| LVS | 158 devices and 21 ports match |
 | MIM plate term removed (own extraction) | 20.975 fF, 1.748 fF in each of 12 units |
-| Wiring capacitance kept | 4490.9 fF of the 4511.9 fF in Magic's netlist |
-| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 35.67 ns at tt, 42.37 ns at ss_cold, 33.47 ns at ff_hot |
+| Wiring capacitance kept | 4640.1 fF of the 4661.1 fF in Magic's netlist |
+| Rise for 4 fC, core alone with the write-state load (limit 50 ns) | 35.99 ns at tt, 42.73 ns at ss_cold, 33.74 ns at ff_hot |
 | Planted fault layout_c1_swap (a C1 unit on the wrong output) | caught by LVS |
 
 signoff/lerix.toml simulates the same own extraction in every bench that holds the core. In the
-same CI run the re-read gain was 5.810, 6.692 and 7.541 mV/fC at ss_cold, tt and ff_hot, and the
-stability bench gave 66.11 deg differential and 54.01 deg common mode at tt.
+same CI run the re-read gain was 5.824, 6.725 and 7.561 mV/fC at ss_cold, tt and ff_hot, and the
+stability bench gave 66.23 deg differential and 54.72 deg common mode at tt.
 
 ![lerix_core](doc/lerix_core.png)
 
@@ -145,12 +154,12 @@ cores).
 | Figure | Value |
 |---|---|
 | Router violations (flow_route, at most 0) | 0 |
-| Worst setup slack (flow_setup, at least 0) | 8.838 ns at slow |
-| Worst hold slack (flow_hold, at least 0) | 0.086 ns at fast |
-| Cells, taps and fill left out | 517, of which 96 are registers |
+| Worst setup slack (flow_setup, at least 0) | 8.779 ns at slow |
+| Worst hold slack (flow_hold, at least 0) | 0.156 ns at fast |
+| Cells, taps and fill left out | 588, of which 96 are registers |
 | Die and core | 130 x 130 um (16900 um2), core 11911 um2 |
-| Power at tt, activity of normal writing | 94.3 uW |
-| Power, the flow's default activity | 171.0 uW at fast |
+| Power at tt, activity of normal writing | 96.4 uW |
+| Power, the flow's default activity | 176.4 uW at fast |
 
 The setup figure is the bound that the SDC puts on RST_N and PD, a tenth of the BX from the pin
 to the synchronisers' clear pins (doc/notes/controller-flow.md). The controller maps to more
@@ -199,6 +208,32 @@ the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and m
 | `make flow` | the controller through the ORFS flow in build/flow (about 3 min on 2 cores), and its figures |
 | `make datasheet` | the results table of doc/datasheet.md from the last `signoff run` of lerix.toml |
 | `make plots` | the datasheet's plots, from that run's model bench, from `make enc-sweep` and from a wake run at tt |
+
+## CI time
+
+Minutes of each bench of lerix.toml in the clean-clone CI run named under Results, summed over
+its runs, each run's time taken from the times of the files in its run folder. Every ngspice run is
+one thread, so these are CPU minutes. The whole run took 39 min 27 s on 8 cores.
+
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| reread (3 corners, 10 mismatch samples at tt) | 13 | 53.0 |
+| droop (ff_hot, 10 mismatch samples) | 11 | 38.7 |
+| wake (3 corners, 10 mismatch samples at tt and ss_cold) | 23 | 33.4 |
+| channel | 3 | 28.8 |
+| model | 3 | 12.7 |
+| hirange | 1 | 4.9 |
+| rise | 3 | 4.1 |
+| flow | 1 | 3.8 |
+| stability | 3 | 3.6 |
+| typ | 1 | 2.4 |
+| powerdown | 1 | 2.3 |
+| startup | 3 | 2.2 |
+| enc | 2 | 1.4 |
+| prbias | 3 | 0.4 |
+| logic | 1 | under 0.1 |
+| lerix_core.toml: core_rise (3 corners), with DRC, LVS and the extraction | 3 | not taken from that run; core_rise alone at tt takes 1.4 |
+| Planted faults: pipeline_reread_uncrossed, pipeline_clamp_off, bias_pd_polarity, cmfb_shared_tail, ctrl_c2_late, bias_pd_polarity_startup, ctrl_read_address | | 18.5, 9.6, 7.7, 6.8, 4.8, 3.6, under 0.1 |
 
 ## Repository
 

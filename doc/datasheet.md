@@ -79,9 +79,13 @@ BX 7, so a large high-range hit leaves no trace in later samples.
 **Power-down and wake-up.** PD high turns the bias off, holds the outputs at VCM, closes the
 reset across C1 and marks every cell invalid. Every word line closes with a clamp from each bus to
 VCM, so when writing starts every cell holds VCM on both plates, whatever a long power-down left
-on it. After PD falls the controller opens the word lines, waits 10 BX, runs the soft reset of
-BX 8 to 12 and resumes writing, and the clamp opens as writing resumes. The differential output is
-within 1 mV of its settled level within 2 us at every corner and in every mismatch sample.
+on it. After PD falls the controller opens the word lines, waits 14 BX, runs the soft reset of
+BX 8 to 12 and resumes writing, and the clamp opens as writing resumes. The first word line closes
+21 clock edges after PD falls. The wait lets the common mode settle from the hold before RS opens,
+since the inputs keep the common mode RS leaves them. While IS is open every node of the
+pseudo-resistor strings is shorted to its input, so writing resumes with the output where the
+pseudo-resistors hold it. The wake-up to within 1 mV of the settled differential output takes at
+most 1.28 us at every corner and over the ten mismatch samples at tt and ss_cold.
 
 ## Results
 
@@ -94,41 +98,41 @@ signoff/lerix_core.toml.
 <!-- results table: written by python -m lerix.datasheet -->
 | Row | Limit | Unit | ss_cold | tt | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
-| Whole circuit: 4 fC written and re-read, differential output step | at least 22.4, at most 31.6 | mV |  | 25.12 |  | 12.1% | extracted core |
-| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 | fC | 0.132 | 0.08487 | 0.07146 | 67.0% | extracted core |
+| Whole circuit: 4 fC written and re-read, differential output step | at least 22.4, at most 31.6 | mV |  | 26.74 |  | 15.4% | extracted core |
+| Whole circuit: worst input-referred error of a written and re-read pattern | at most 0.4 | fC | 0.0595 | 0.01567 | 0.02615 | 85.1% | extracted core |
 | Active power, all transistor supplies | at most 1.5 | mW |  | 1.446 |  | 3.6% | extracted core |
-| ENC with a 10 pF strip, estimate from the extracted OTA | at most 2000 | e |  | 1557 (worst of 2) |  | 22.1% | extracted core |
-| ENC with a 10 pF strip, stretch | at most 1500 | e |  | 1557 (worst of 2) |  | missed by 3.8% | extracted core |
-| Preamplifier 10 to 90% rise for 4 fC | at most 50 | ns | 42.57 | 36 | 33.74 | 14.9% | extracted core |
-| Re-read gain, differential, C1 only in re-read | at least 5.6, at most 7.9 | mV/fC | 5.81 | 6.692 | 7.541 | 3.7% | extracted core |
-| Re-read gain over mismatch samples | at least 5.6, at most 7.9 | mV/fC |  | 6.821 (worst of 10) |  | 13.7% | extracted core |
-| Stored-sample droop over 3.1 us after 20 fC, other cells at full scale, input-referred | at most 1000 | e |  |  | 1.262 | 99.9% | extracted core |
-| Stored-sample droop over mismatch samples | at most 1000 | e |  |  | 1.272 (worst of 10) | 99.9% | extracted core |
-| Wake-up from power-down to within 1 mV of the settled differential output | at most 2 | us | 1.379 | 1.186 | 1.09 | 31.1% | extracted core |
-| Wake-up over mismatch samples, whatever the pipeline cells held before power-down | at most 2 | us | 1.956 (worst of 10) | 1.282 (worst of 10) |  | 2.2% | extracted core |
-| Analog power-down current, clock stopped | at most 2 | uA |  |  | 0.04223 | 97.9% | extracted core |
-| Preamplifier differential loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 60 | deg | 66.61 | 66.11 | 66.67 | 10.2% | extracted core |
-| Common-mode loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 45 | deg | 49.75 | 54.01 | 55.5 | 10.6% | extracted core |
-| Bias reference reaches half its design current after power-up and after power-down | at most 1 | us | 0.01741 | 0.0103 | 0.007135 | 98.3% | schematic bias |
-| Model re-read gain against the transistors | at most 3 | % | 0.3692 | 0.3528 | 0.1852 | 87.7% | model against the extracted core |
-| Nonlinearity over +-20 fC on the model, share of full scale (stretch) | at most 1 | % | 0.000659 | 0.004584 | 0.0008043 | 99.5% | model |
+| ENC with a 10 pF strip, estimate from the extracted OTA | at most 2000 | e |  | 1551 (worst of 2) |  | 22.4% | extracted core |
+| ENC with a 10 pF strip, stretch | at most 1500 | e |  | 1551 (worst of 2) |  | missed by 3.4% | extracted core |
+| Preamplifier 10 to 90% rise for 4 fC | at most 50 | ns | 42.78 | 36.01 | 33.78 | 14.4% | extracted core |
+| Re-read gain, differential, C1 only in re-read | at least 5.6, at most 7.9 | mV/fC | 5.824 | 6.725 | 7.561 | 4.0% | extracted core |
+| Re-read gain over mismatch samples | at least 5.6, at most 7.9 | mV/fC |  | 6.832 (worst of 10) |  | 13.5% | extracted core |
+| Stored-sample droop over 3.1 us after 20 fC, other cells at full scale, input-referred | at most 1000 | e |  |  | 1.251 | 99.9% | extracted core |
+| Stored-sample droop over mismatch samples | at most 1000 | e |  |  | 1.28 (worst of 10) | 99.9% | extracted core |
+| Wake-up from power-down to within 1 mV of the settled differential output | at most 2 | us | 1.186 | 1.186 | 1.09 | 40.7% | extracted core |
+| Wake-up over mismatch samples, whatever the pipeline cells held before power-down | at most 2 | us | 1.282 (worst of 10) | 1.282 (worst of 10) |  | 35.9% | extracted core |
+| Analog power-down current, clock stopped | at most 2 | uA |  |  | 0.04226 | 97.9% | extracted core |
+| Preamplifier differential loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 60 | deg | 66.75 | 66.23 | 66.81 | 10.4% | extracted core |
+| Common-mode loop phase margin, worst over every switch state (write, re-read with the latch on and off, hard and soft reset, wake-up hold, idle) | at least 45 | deg | 50.55 | 54.72 | 55.43 | 12.3% | extracted core |
+| Bias reference reaches half its design current after power-up and after power-down | at most 1 | us | 0.01742 | 0.01031 | 0.007138 | 98.3% | schematic bias |
+| Model re-read gain against the transistors | at most 3 | % | 0.1564 | 0.4531 | 0.5306 | 82.3% | model against the extracted core |
+| Nonlinearity over +-20 fC on the model, share of full scale (stretch) | at most 1 | % | 0.0006861 | 0.004466 | 0.0007323 | 99.6% | model |
 | Controller self-checking bench around the model, failures | at most 0 |  |  | 0 |  | 0 | RTL and model, Icarus |
 | Controller reset test in Icarus, unknown outputs | at most 0 |  |  | 0 |  | 0 | RTL, Icarus |
 | Controller routed on sky130_fd_sc_hd, router violations | at most 0 |  |  | 0 |  | 0 | routed netlist |
-| Controller worst setup slack at slow and fast corners, 5% derate | at least 0 | ns |  | 8.838 |  | 8.84 ns | routed netlist |
-| Controller worst hold slack at slow and fast corners, 5% derate | at least 0 | ns |  | 0.0862 |  | 0.0862 ns | routed netlist |
-| High range: an empty sample re-read after a 20 fC re-read, input-referred | at most 0.4 | fC |  | 0.003272 |  | 99.2% | extracted core |
-| Pseudo-resistor time constant R.C1, small signal, each side | at least 10, at most 50 | us | 39.02 | 22.52 | 13.08 | 22.0% | extracted core |
-| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after a re-read | at most 5 | mV |  | 0.0488 (worst of 2) |  | 99.0% | extracted core |
-| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after each re-read of the pattern | at most 5 | mV | 0.07115 (worst of 6) | 0.04879 (worst of 6) | 0.02144 (worst of 6) | 98.6% | extracted core |
-| Output common mode, largest move in a BX against its level 3 ns before the edge, over every edge of the typ run where a word line moves with IS closed | at most 10 | mV |  | 2.078 |  | 79.2% | extracted core |
-| Output common mode less VCM at the end of the wake bench, spread over mismatch samples | at most 7.5 | mV | 5.309 (sigma of 10) | 5.105 (sigma of 10) |  | 29.2% | extracted core |
+| Controller worst setup slack at slow and fast corners, 5% derate | at least 0 | ns |  | 8.779 |  | 8.78 ns | routed netlist |
+| Controller worst hold slack at slow and fast corners, 5% derate | at least 0 | ns |  | 0.1559 |  | 0.156 ns | routed netlist |
+| High range: an empty sample re-read after a 20 fC re-read, input-referred | at most 0.4 | fC |  | 0.02517 |  | 93.7% | extracted core |
+| Pseudo-resistor time constant R.C1, small signal, each side | at least 10, at most 50 | us | 39.22 | 22.65 | 13.16 | 21.6% | extracted core |
+| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after a re-read | at most 5 | mV |  | 0.04784 (worst of 2) |  | 99.0% | extracted core |
+| Output common mode, peak to peak over the last BX before writing resumes, after the wake-up and after each re-read of the pattern | at most 5 | mV | 0.07587 (worst of 6) | 0.04782 (worst of 6) | 0.01615 (worst of 6) | 98.5% | extracted core |
+| Output common mode, largest move in a BX against its level 3 ns before the edge, over every edge of the typ run where a word line moves with IS closed | at most 10 | mV |  | 2.093 |  | 79.1% | extracted core |
+| Output common mode less VCM at the end of the wake bench, spread over mismatch samples | at most 7.5 | mV | 2.763 (sigma of 10) | 2.603 (sigma of 10) |  | 63.2% | extracted core |
 <!-- end of results table -->
 
-The run is a clean-clone `.ci/run` (37 min 44 s on 8 cores), which runs `signoff run` on both
-configurations. Its verdict was SIGNOFF PASS on lerix.toml and on lerix_core.toml, where the drawn
-core alone rises in 42.37 ns at ss_cold (33.47 ns at ff_hot) with the write-state load. Every
-planted fault of both configurations (seven and one) was caught. signoff marks these transistor
+The run is a clean-clone `.ci/run` (39 min 27 s on 8 cores, 237 CPU-min), which runs `signoff run` on both
+configurations. Its verdict was SIGNOFF PASS on lerix.toml and on lerix_core.toml, and every planted fault of both
+configurations (seven and one) was caught. On lerix_core.toml the drawn core alone rises in 42.73 ns at ss_cold
+(33.74 ns at ff_hot) with the write-state load. signoff marks these transistor
 rows "schematic"; the core in them is the extracted one. The netlist column names what each row
 simulates: lerix_bias, lerix_latch and lerix_cell are from their schematics, and the model rows
 compare the model with a transistor re-read on the extracted core. Every bench of the whole
@@ -137,13 +141,14 @@ hold whatever the cells held before power-down.
 
 Rows with little margin:
 
-- The wake-up over mismatch at ss_cold reads 1.956 us in its slowest sample, against 2 us. That
-  sample is set by the pseudo-resistors taking the differential output from the level the soft
-  reset leaves toward the one the OTA's offset sets at DC, with R·C1 of 39 us
-  (doc/notes/pipeline-wake-clamp.md).
 - Active power is 1.446 mW at tt against 1.5 mW, after the common-mode feedback was doubled in
   current to narrow the output common mode under mismatch.
-- The ENC stretch row (1500 e) is missed at 85 C (1557 e); the binding 2000 e row is met.
+- The re-read gain at ss_cold is 5.824 mV/fC against 5.6 mV/fC.
+- The ENC stretch row (1500 e) is missed at 85 C (1551 e); the binding 2000 e row is met.
+- The output common-mode spread (wake_cm_spread) is a sigma of ten samples, and the draw of those
+  samples changes whenever the drawn core's device order does. Over 200 seeds of a scratch
+  operating-point deck its sigma is 4.04 mV at tt, and ten samples read above 7.5 mV in a few
+  percent of draws (doc/notes/wake-drift.md).
 
 ## Re-read transfer and the model
 
@@ -162,26 +167,26 @@ constant over the swing.
 
 | Parameter | Block simulation | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| C1 (fF) | write-state AC, charge gain at the BX rate | 348.1 | 304.1 | 264.2 |
-| C2 (fF) | the same with CS closed, less C1 | 363.2 | 319.8 | 279.8 |
+| C1 (fF) | write-state AC, charge gain at the BX rate | 348.4 | 304.5 | 264.7 |
+| C2 (fF) | the same with CS closed, less C1 | 364.0 | 320.6 | 280.6 |
 | Input node (pF) | the same, current balance at INN | 10.28 | 10.29 | 10.37 |
 | OTA open-loop gain | the same, output over input at 100 Hz | 9982 | 7031 | 2662 |
-| R·C1 of the pseudo-resistor (us) | low corner of the write charge gain | 32.0 | 19.4 | 11.8 |
-| Write settling (ns) | high corner of the write charge gain | 21.0 | 16.8 | 15.4 |
-| Output bound (mV, differential) | core with 1 pF a side, charge ramps | 1013 | 1144 | 338 |
+| R·C1 of the pseudo-resistor (us) | low corner of the write charge gain | 32.0 | 19.5 | 11.8 |
+| Write settling (ns) | high corner of the write charge gain | 21.3 | 16.9 | 15.7 |
+| Output bound (mV, differential) | core with 1 pF a side, charge ramps | 1012 | 1142 | 338 |
 | Cell capacitance (fF a side) | lerix_cell, AC with the word line closed | 803.4 | 702.6 | 609.6 |
-| Cell leakage (fA, differential) | lerix_cell, 20 fC level over 3.1 us | 114.0 | 133.7 | 151.4 |
+| Cell leakage (fA, differential) | lerix_cell, 20 fC level over 3.1 us | 114.0 | 131.5 | 151.4 |
 | Latch and follower, linear term | lerix_latch, eleven steps over +-200 mV | -0.9028 | -0.9021 | -0.9018 |
 | Latch and follower, cubic term (1/V^2) | the same | -0.0012 | -0.0109 | 0.0014 |
-| ENC (e) | the noise estimate at the corner's temperature | 1305 | 1408 | 1521 |
-| Bias settling after PD falls (us) | core and bias, last line within 10% | 1.68 | 0.79 | 0.72 |
-| Model gain (mV/fC) | the model in Icarus with the controller | 5.831 | 6.715 | 7.555 |
-| Transistor gain (mV/fC) | the whole channel, reread pattern | 5.810 | 6.692 | 7.541 |
-| Gain error (%, limit 3) | | 0.37 | 0.35 | 0.19 |
+| ENC (e) | the noise estimate at the corner's temperature | 1302 | 1409 | 1515 |
+| Bias settling after PD falls (us) | core and bias, last line within 10% | 1.69 | 0.81 | 0.54 |
+| Model gain (mV/fC) | the model in Icarus with the controller | 5.815 | 6.695 | 7.521 |
+| Transistor gain (mV/fC) | the whole channel, reread pattern | 5.824 | 6.725 | 7.561 |
+| Gain error (%, limit 3) | | 0.16 | 0.45 | 0.53 |
 
 The figures come from the model bench in the clean-clone CI run named under the results table.
 The pseudo-resistor's R·C1 here is the write transfer's low corner; the project's prbias row
-measures it small-signal on the replica (22.5 us at tt). The output bound is taken with the
+measures it small-signal on the replica (22.6 us at tt). The output bound is taken with the
 pseudo-resistor path open and a lumped load; why it spreads so much over the corners was not
 traced, and it lies far beyond the +-20 fC range (about +-70 mV written, +-175 mV re-read). The
 gain run takes the ENC as zero; the logic bench runs the model with its noise on.
@@ -193,20 +198,23 @@ gain run takes the ENC as zero; the logic bench runs the model with its noise on
 The ENC is an estimate from .noise of the channel in fixed write, re-read and soft-reset states
 (ngspice has no periodic noise analysis), weighted by the way the pipeline samples each state. It
 grows by about 53 e per pF of strip at 27 C. The points come from `make enc-sweep` (2, 5, 10, 15
-and 20 pF, tt, extracted core). A 20 pF strip misses the 2000 e limit at 85 C (2109 e).
+and 20 pF, tt, extracted core). A 20 pF strip misses the 2000 e limit at 85 C (2074 e).
 
 ## Wake-up
 
 ![Wake-up at tt](plots/wake.png)
 
-The plot is the wake bench at tt on the extracted core, from the clean-clone CI run's deck, rerun
-with its waves kept by `python3 -m lerix.plots wake`. PD falls at 0.3 us. The cells start with
+The plot is the wake bench at tt on the extracted core (`signoff sim signoff/lerix.toml wake
+--corner tt`, then `python3 -m lerix.plots wake` on its run folder), over the clocked part of the
+run. PD falls at 0.3 us. The cells start with
 their plates apart and the bus clamp clears them in power-down. The bench injects an imbalance of
 3 pC and -1.5 pC into the strip and dummy during the wake-up hold, with IS open, and the core pulls
-both back while RS is closed. The clamp opens and writing resumes near 1.78 us, where the common
-mode dips by about 25 mV for 20 ns as the soft reset opens. The bench's figure, 1.186 us from the
-release, is the latest of the bias, the common mode and the differential output settling at the
-cells' sampling instants. At every later clock edge the word-line switching moves the common mode
+both back while RS is closed. RS opens near 1.78 us, and the clamp opens and writing resumes near
+2.17 us, where the common mode dips by about 25 mV for 20 ns as the soft reset opens. The clock
+stops after BX 45 and the run goes on in write to 200 us, and the dotted lines are the levels
+where that tail settles. The bench's figure, 1.186 us from the release, is the latest of the bias,
+the common mode and the differential output coming for good within their bands of those levels at
+the cells' sampling instants. At every later clock edge the word-line switching moves the common mode
 by about 2 mV for a few nanoseconds, and it is flat again well before the sampling instant.
 
 ## Common-mode voltage range
@@ -214,18 +222,18 @@ by about 2 mV for a few nanoseconds, and it is flat again well before the sampli
 VCM sets the output common mode and, through the pseudo-resistors, the inputs'. The reread bench
 was rerun with VCM from 0.45 to 0.75 V at each corner (`make vcm-sweep`, extracted core). The
 re-read gain stays within its row (5.6 to 7.9 mV/fC) from 0.50 to 0.70 V at every corner. At 0.45 V
-the gain falls to 3.75 mV/fC at ff_hot, and at 0.75 V to 5.56 mV/fC at ss_cold; which device runs
+the gain falls to 3.48 mV/fC at ff_hot, and at 0.75 V to 5.44 mV/fC at ss_cold; which device runs
 out of room first at each end was not traced.
 
 | VCM (V) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| 0.45 | 5.816 | 6.464 | 3.747 |
-| 0.50 | 5.827 | 6.635 | 6.315 |
-| 0.55 | 5.824 | 6.673 | 7.295 |
-| 0.60 | 5.810 | 6.689 | 7.570 |
-| 0.65 | 5.793 | 6.713 | 7.672 |
-| 0.70 | 5.772 | 6.735 | 7.730 |
-| 0.75 | 5.563 | 6.755 | 7.769 |
+| 0.45 | 5.828 | 6.462 | 3.480 |
+| 0.50 | 5.840 | 6.635 | 6.199 |
+| 0.55 | 5.837 | 6.693 | 7.260 |
+| 0.60 | 5.824 | 6.725 | 7.561 |
+| 0.65 | 5.795 | 6.749 | 7.670 |
+| 0.70 | 5.716 | 6.772 | 7.726 |
+| 0.75 | 5.441 | 6.789 | 7.761 |
 
 Re-read gain in mV/fC. The datasheet's figures are all taken at VCM = 0.6 V.
 
@@ -234,13 +242,13 @@ Re-read gain in mV/fC. The datasheet's figures are all taken at VCM = 0.6 V.
 | Part | Power at tt | Run |
 |---|---|---|
 | Channel: bias, preamplifier, pipeline and latch drivers, followers (VDDA and VDDD) | 1.446 mW | typ bench, extracted core |
-| Controller, 517 cells of sky130_fd_sc_hd | 0.094 mW | flow bench: the routed netlist, activity from 500 BX of writing with a trigger every 50 BX |
-| Total | 1.540 mW | |
+| Controller, 588 cells of sky130_fd_sc_hd | 0.096 mW | flow bench: the routed netlist, activity from 500 BX of writing with a trigger every 50 BX |
+| Total | 1.543 mW | |
 
 The specification's power row counts the transistor supplies of the channel, 1.446 mW against
 1.5 mW. The controller's share comes from the routed netlist at the typical library with the
 switching activity of a gate-level run; the flow's own report, with OpenROAD's default activity,
-gives 171 uW at its fast corner. In
+gives 176 uW at its fast corner. In
 power-down, with the clock stopped, the analog supplies draw 0.042 uA at ff_hot (powerdown bench).
 
 ## Area

@@ -22,14 +22,14 @@ at tt and 0.35 kOhm at ff_hot (scratch operating points of the gate alone at eac
 | State | IS | Word lines | CLAMP |
 |---|---|---|---|
 | PD high, RST_N low, or the two BX of the wake-up synchroniser | open | all closed | closed |
-| wake-up hold (10 BX) | open | all open | closed |
+| wake-up hold (NWAKE, 14 BX) | open | all open | closed |
 | soft reset (BX 8 to 11 of a re-read or of the wake-up) | open | all open | closed |
 | write and re-read BX 1 to 7 | as before | as before | open |
 
 In power-down every cell is connected to the clamped bus, so both plates of every cell are at VCM
 when writing starts, whatever they held. At ss_cold 32 cells and the bus are about 26 pF a side,
 so a plate at a rail is within 1 mV of VCM in under 0.2 us (by hand, 7 time constants of 18 ns).
-The word lines open at the first edge after the release, 13 BX before the clamp lets go, so no cell is left floating on a bus that is
+The word lines open at the first edge after the release, 17 BX before the clamp lets go, so no cell is left floating on a bus that is
 about to move.
 
 The clamp opens at the edge where IS closes rather than at the end of the wake-up hold. In a
@@ -93,6 +93,8 @@ pseudo-resistors then take the output toward the level the offset sets at DC wit
 at ss_cold, which over 3 us looks like a ramp. The ramp crosses the bench's 1 mV band at BX 20,
 so the figure is 1.956 us, 2% inside the row at ss_cold. Its effect on the stored samples (a
 pedestal that moves by about 0.05 mV a BX for the first microseconds of writing) was not measured.
+That drift was later traced to charge reaching C1 through the pseudo-resistor strings' inner
+nodes, and mended; doc/notes/wake-drift.md has the cause, the mend and the present figures.
 
 In the CI run the typ bench reads 2.08 mV at the write edges and 24.6 mV at the edge where writing
 resumes, with the same CMFB.

@@ -69,6 +69,7 @@ channel charge each and differ by about 0.1 fC under mismatch, a few tenths of a
 | the same, `--corner ss_cold --samples 30` | at most 1.4748 us (sample 22, set by the common mode), every sample within 0.76 mV of its settled level from 2 us on |
 | the same, `--corner tt --samples 30` | at most 1.2825 us, every sample within 0.81 mV of its settled level from 2 us on |
 | `signoff sim signoff/lerix.toml typ --corner tt` | typ 26.74 mV, power 1.446 mW, cm_write_step 2.09 mV |
+| channel bench at ss_cold over ten mismatch samples (`signoff sim` of a scratch configuration with a ten-sample copy of the function row, not part of CI) | pattern error 0.057 to 0.167 fC, fitted pedestals -0.56 to +0.99 mV; 0.059 fC with no mismatch |
 | `signoff run signoff/lerix_core.toml` | SIGNOFF PASS |
 
 **Common-mode spread.** The row wake_cm_spread judges the sigma of ten samples, and each change of

@@ -21,7 +21,7 @@ lerix_ctrl: CLK TRIG LAT[4:0] HIRANGE PD RST_N -> IS SR CS RS SOFT LS LR CLAMP W
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` (39 min 27 s on 8 cores, 237 CPU-min), which runs
+The figures below come from a clean-clone run of `.ci/run` (42 min 44 s on 8 cores, 252 CPU-min), which runs
 `signoff run` on signoff/lerix.toml and signoff/lerix_core.toml with the drawn core simulated from
 its own extraction (Magic's netlist less the MIM plate term, see below). lerix_bias, lerix_latch and
 lerix_cell are simulated from their schematics. Worst is the value nearest the limit over the row's
@@ -44,7 +44,7 @@ three blocks not drawn yet (lerix_pipeline, lerix_latch and lerix_bias, run from
 | Stored-sample droop, input-referred | at most 1000 e | 1.25 e | ff_hot | 99% | extracted core |
 | Stored-sample droop over 10 mismatch samples | at most 1000 e | 1.28 e | ff_hot | 99% | extracted core |
 | Wake-up to within 1 mV of the settled differential output | at most 2 us | 1.186 us | tt and ss_cold (1.090 at ff_hot) | 41% | extracted core |
-| Wake-up over 10 mismatch samples, tt and ss_cold | at most 2 us | 1.282 us | tt and ss_cold, seven samples | 36% | extracted core |
+| Wake-up over 10 mismatch samples, tt and ss_cold | at most 2 us | 1.282 us | tt (3 samples) and ss_cold (4 samples) | 36% | extracted core |
 | Analog power-down current, clock stopped | at most 2 uA | 0.042 uA | ff_hot | 98% | extracted core |
 | Preamplifier loop phase margin, every switch state | at least 60 deg | 66.23 deg | tt | 10% | extracted core |
 | Common-mode loop phase margin, every switch state | at least 45 deg | 50.55 deg | ss_cold | 12% | extracted core |
@@ -68,18 +68,19 @@ extracted one, as lerix.toml lists it with its layout. Every bench of the whole 
 cells' plates apart by .ic (P plates low, N plates high), where a long power-down could have left
 them, and the pipeline's bus clamp clears them before writing starts
 (doc/notes/pipeline-wake-clamp.md). While IS is open every node of the pseudo-resistor strings is
-shorted to its input, and the controller waits 14 BX after PD falls before RS opens, so writing
-resumes with the output where the pseudo-resistors hold it (doc/notes/wake-drift.md). The wake
-bench judges the output against the level where a 200 us tail in the write state settles. Over
-30 mismatch samples (`signoff sim signoff/lerix.toml wake --corner ss_cold --samples 30`, and
-the same at tt) the wake-up takes at most 1.475 us at ss_cold and 1.282 us at tt, and every
-sample from 2 us on stays within 0.76 mV (ss_cold) and 0.81 mV (tt) of its settled level. Three
-rows need care. Active power rose from 1.376 to 1.446 mW when the common-mode feedback was doubled in
-current to narrow the output common mode under mismatch (doc/notes/cm-offset-mismatch.md). The
-re-read gain at ss_cold is 4.0% above its lower limit (doc/notes/core-extracted-gain.md). The
-common-mode spread row is the sigma of ten samples, whose draw changes with the drawn core's
-device order: the same seeds gave 8.61 mV on one netlist of the change and 2.76 mV on the drawn
-one, against 4.04 mV over 200 seeds of an operating-point deck (doc/notes/wake-drift.md).
+shorted to its input, and the controller holds RS closed for 14 BX after its two-BX wake-up
+synchroniser, so writing resumes with the output where the pseudo-resistors hold it
+(doc/notes/wake-drift.md). The wake bench judges the output against the level where a 200 us tail
+in the write state settles. Over 30 mismatch samples (`signoff sim signoff/lerix.toml wake --corner
+ss_cold --samples 30`, and the same at tt) the wake-up takes at most 1.475 us at ss_cold and 1.282
+us at tt, and every sample from 2 us on stays within 0.76 mV (ss_cold) and 0.81 mV (tt) of its
+settled level. Three rows need care. Active power rose from 1.376 to 1.446 mW when the common-mode
+feedback was doubled in current to narrow the output common mode under mismatch
+(doc/notes/cm-offset-mismatch.md). The re-read gain at ss_cold is 4.0% above its lower limit
+(doc/notes/core-extracted-gain.md). The common-mode spread row is the sigma of ten samples, whose
+draw changes with the drawn core's device order: the same seeds gave 8.61 mV on an intermediate
+netlist of the pseudo-resistor mend and 2.76 mV on the drawn one, against 4.04 mV over 200 seeds of
+an operating-point deck (doc/notes/wake-drift.md).
 
 ## Model and logic
 
@@ -211,29 +212,32 @@ the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and m
 
 ## CI time
 
-Minutes of each bench of lerix.toml in the clean-clone CI run named under Results, summed over
-its runs, each run's time taken from the times of the files in its run folder. Every ngspice run is
-one thread, so these are CPU minutes. The whole run took 39 min 27 s on 8 cores.
+Minutes of each bench in the clean-clone CI run named under Results, summed over its runs. Each
+ngspice deck runs on one thread, and its time is that of its log less that of its deck in the
+run folder, so these are CPU minutes, a little high where eight decks shared the 8 cores. The
+whole run took 42 min 44 s and 252 CPU-min.
 
 | Bench | Runs | CPU (min) |
 |---|---|---|
-| reread (3 corners, 10 mismatch samples at tt) | 13 | 53.0 |
-| droop (ff_hot, 10 mismatch samples) | 11 | 38.7 |
-| wake (3 corners, 10 mismatch samples at tt and ss_cold) | 23 | 33.4 |
-| channel | 3 | 28.8 |
-| model | 3 | 12.7 |
-| hirange | 1 | 4.9 |
-| rise | 3 | 4.1 |
-| flow | 1 | 3.8 |
-| stability | 3 | 3.6 |
-| typ | 1 | 2.4 |
-| powerdown | 1 | 2.3 |
+| reread (3 corners, 10 mismatch samples at tt) | 13 | 56.1 |
+| droop (ff_hot, 10 mismatch samples) | 11 | 47.1 |
+| wake (3 corners, 10 mismatch samples at tt and ss_cold) | 23 | 35.7 |
+| channel | 3 | 30.2 |
+| model (ten decks a corner, three at a time) | 3 | 20.9 |
+| hirange | 1 | 5.2 |
+| rise | 3 | 5.0 |
+| typ | 1 | 3.3 |
+| stability | 3 | 3.0 |
 | startup | 3 | 2.2 |
-| enc | 2 | 1.4 |
-| prbias | 3 | 0.4 |
-| logic | 1 | under 0.1 |
-| lerix_core.toml: core_rise (3 corners), with DRC, LVS and the extraction | 3 | not taken from that run; core_rise alone at tt takes 1.4 |
-| Planted faults: pipeline_reread_uncrossed, pipeline_clamp_off, bias_pd_polarity, cmfb_shared_tail, ctrl_c2_late, bias_pd_polarity_startup, ctrl_read_address | | 18.5, 9.6, 7.7, 6.8, 4.8, 3.6, under 0.1 |
+| powerdown | 1 | 1.7 |
+| enc (four decks a temperature) | 2 | 1.5 |
+| prbias | 3 | 0.3 |
+| logic (Icarus) | 1 | under 0.1 |
+| flow (ORFS on 2 cores, wall time) | 1 | 3.8 |
+| lerix_core.toml: core_rise | 3 | 3.2 |
+| lerix_core.toml: DRC, LVS and the extraction | 1 | under 0.5 |
+| Planted faults of lerix.toml: pipeline_reread_uncrossed, pipeline_clamp_off, bias_pd_polarity, cmfb_shared_tail, ctrl_c2_late, bias_pd_polarity_startup, ctrl_read_address (with their builds) | 7 | 17.4, 6.9, 6.0, 6.2, 4.4, 2.5, 0.2 |
+| Planted fault of lerix_core.toml: layout_c1_swap | 1 | 0.2 |
 
 ## Repository
 

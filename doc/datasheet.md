@@ -129,7 +129,7 @@ signoff/lerix_core.toml.
 | Output common mode less VCM at the end of the wake bench, spread over mismatch samples | at most 7.5 | mV | 2.763 (sigma of 10) | 2.603 (sigma of 10) |  | 63.2% | extracted core |
 <!-- end of results table -->
 
-The run is a clean-clone `.ci/run` (39 min 27 s on 8 cores, 237 CPU-min), which runs `signoff run` on both
+The run is a clean-clone `.ci/run` (42 min 44 s on 8 cores, 252 CPU-min), which runs `signoff run` on both
 configurations. Its verdict was SIGNOFF PASS on lerix.toml and on lerix_core.toml, and every planted fault of both
 configurations (seven and one) was caught. On lerix_core.toml the drawn core alone rises in 42.73 ns at ss_cold
 (33.74 ns at ff_hot) with the write-state load. signoff marks these transistor
